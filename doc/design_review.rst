@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and were given
+only the requirements and the plan. Each finding below is a case worked through the plan that
+failed. The table keeps the case, its severity, the fix taken into the plan and the test or run
+that covers it now. A later review of the plan added the cases at the end of the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With equal starving a stage holds while its input lies between the two switch thresholds,
+       so the period is N C (2 VDD - VGSn - VSGp - 2 Vds) / I and not N C VDD / I. With the
+       first 1.5 pF the ring ran at 23 to 26 kHz, and its own slopes at a fixed current
+       (about -0.15 %/K and -120 %/V) were in no budget.
+     - high
+     - N C sized from the window formula. Delay tables of the real stage driven by a real
+       ramp, at 0, 27 and 70 C and 1.14, 1.2 and 1.26 V. The model is F_ring(I, T, V).
+     - ``design/delay.py`` (table and plot), osc at tt (function_tt). The model against the
+       drift points is not built yet and stands in signoff/pending.
+   * - 2
+     - With every stack gate at VDD the stack's temperature slope is fixed by the kit, so no
+       size gives a temperature knob, and drift reaches 9.9 to 13.7% at ff_hot.
+     - high
+     - Two stack segments, one gated from the rail for the supply slope, one gated from a
+       node that the bias derives for the temperature slope. Tuned for flat frequency.
+     - ``design/stack.py`` (IOSC against temperature at several gate drives); drift,
+       drift_temp and supply_sensitivity at every corner.
+   * - 3
+     - An NMOS stack gated from VDD leaks about 0.25 nA/um2 through its gates, 19% of the
+       branch at ff_hot.
+     - high
+     - Stack gate current at ff, 70 C, 1.26 V under 0.5% of its branch current.
+     - ``design/bias_checks.py`` at ff_hot (recorded in its summary); drift at ff_hot.
+   * - 4
+     - Codes 31 and 0 give 1.341 and 0.636 of code 16, so a spread of +-25% at code 16
+       leaves trim_span 0.6% at ss against the 9% it needs.
+     - high
+     - Code 16 centred at 33.75 kHz at tt. Spread budget -21% to +38%. B = 28, with B = 24 as
+       the fall-back.
+     - trim (span_pct) at every corner; osc at ss_cold.
+   * - 5
+     - The ring's reference diodes act on every stage at once, so at stage size their
+       mismatch alone gives 3.2% and sigma_untrimmed fails.
+     - high
+     - Each reference device is an array of stage-size units.
+     - sigma_untrimmed (30 samples); trim_error_mismatch.
+   * - 6
+     - A 1.36 nA trim unit at gm/ID of 8 needs hundreds of um of length, 40 to 100 pF on PB
+       and thousands of netlist devices, so start-up and CI time both fail.
+     - high
+     - One weak-inversion device a unit, W/L about 2/10.
+     - core_start and startup at ss_cold; the netlist's device count and CI's wall time.
+   * - 7
+     - A start-up path that leaks 1 nA when off moves IOSC by 1.2 to 3.7% at 70 C.
+     - medium
+     - Off current under 0.1 nA at ff_hot, injected where its error is divided by ln(K).
+     - ``design/bias_checks.py`` at ff_hot (recorded); drift at ff_hot.
+   * - 8
+     - bias_start judged against the run's own final value passes a bias that never started.
+     - medium
+     - IOSC is judged against an operating point taken with PB set near its live level, and
+       no value is printed when it never gets there.
+     - bias_start (core_start). The planted start-up fault is not built yet and stands in
+       signoff/pending.
+   * - 9
+     - A symmetric starved buffer stage has no threshold, so the restoring stage sees a 1 us
+       edge, crowbar current exceeds the budget and duty shifts by 2 to 5%.
+     - medium
+     - The buffer's first stage is starved unequally, with a long deciding NMOS.
+     - osc (duty_pct, iavg_na) at every corner.
+   * - 10
+     - Matched devices at minimum width carry the kit's 4 nm width sigma, and the stack's own
+       width term was missing from the mismatch split.
+     - medium
+     - Width sigma in the split; matched devices are wider than the minimum.
+     - sigma_untrimmed.
+   * - 11
+     - With the pair's bulk on the rail the loop sets Vt ln(K), not n Vt ln(K), across the
+       stack, so the current is about 25% low.
+     - low
+     - The stack is sized from simulation.
+     - osc at tt (function_tt).
+   * - 12
+     - One length ratio in the stack cannot set both the supply slope (+120 %/V) and the
+       temperature slope (+0.15 %/K) that the ring needs, so drift stays above 10% at 70 C and
+       1.26 V for any ratio.
+     - high
+     - See below.
+     - ``design/stack.py``; drift and supply_sensitivity at every corner.

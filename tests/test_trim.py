@@ -1,0 +1,235 @@
+import os
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from padtick import deck, drift, spice, trim
+
+TARGET = 32768.0
+
+
+class Curve:
+    """A synthetic frequency against code that records every code asked for."""
+
+    def __init__(self, function):
+        self.function = function
+        self.asked = []
+
+    def __call__(self, code):
+        assert 0 <= code <= 31
+        self.asked.append(code)
+        return self.function(code)
+
+
+def linear(at_zero, at_top):
+    return lambda code: at_zero + (at_top - at_zero) * code / 31
+
+
+def proportional(at_mid):
+    return lambda code: at_mid * (28 + code) / 44
+
+
+def brute_force(function):
+    return min(range(32), key=lambda code: (abs(function(code) - TARGET), code))
+
+
+def check(result, curve):
+    assert len(curve.asked) == len(set(curve.asked))
+    assert result.code == brute_force(curve.function)
+    assert result.frequency == curve.function(result.code)
+    assert result.error_pct == pytest.approx(abs(result.frequency / TARGET - 1) * 100)
+    for neighbour in (result.code - 1, result.code + 1):
+        assert neighbour not in range(32) or neighbour in result.tried
+
+
+# search on synthetic curves
+
+def test_target_inside_span():
+    curve = Curve(proportional(33750.0))
+    result = trim.search(curve)
+    check(result, curve)
+    assert result.code == 15
+    assert result.error_pct == pytest.approx(abs(33750 * 43 / 44 / TARGET - 1) * 100)
+    assert result.span_pct == pytest.approx(min(33750 * 59 / 44 / TARGET - 1, 1 - 33750 * 28 / 44 / TARGET) * 100)
+    assert len(curve.asked) == 5
+
+
+def test_target_above_span():
+    curve = Curve(proportional(22000.0))
+    result = trim.search(curve)
+    check(result, curve)
+    assert result.code == 31
+    assert result.span_pct == pytest.approx((22000 * 59 / 44 / TARGET - 1) * 100)
+    assert result.span_pct < 0
+
+
+def test_target_below_span():
+    curve = Curve(proportional(52000.0))
+    result = trim.search(curve)
+    check(result, curve)
+    assert result.code == 0
+    assert result.span_pct == pytest.approx((1 - 52000 * 28 / 44 / TARGET) * 100)
+    assert result.span_pct < 0
+
+
+@pytest.mark.parametrize("bow", [12.0, -12.0])
+def test_walk_when_prediction_is_off(bow):
+    # a bowed curve with the ends of the straight one, so the line through codes 0 and 31
+    # predicts a code two or three away from the best
+    straight = linear(22000.0, 46000.0)
+    curve = Curve(lambda code: straight(code) + bow * code * (31 - code))
+    result = trim.search(curve)
+    check(result, curve)
+    predicted = round((TARGET - 22000.0) / (46000.0 - 22000.0) * 31)
+    assert abs(result.code - predicted) >= 2
+
+
+@pytest.mark.parametrize("lower, upper, best", [
+    (0.999, 1.002, -1),
+    (0.998, 1.001, +1),
+])
+def test_unequal_neighbours(lower, upper, best):
+    # both neighbours of the predicted code lie closer than the code itself, in either order
+    straight = proportional(33750.0)
+    predicted = 15
+    table = {code: straight(code) for code in range(32)}
+    table[predicted - 1] = TARGET * lower
+    table[predicted + 1] = TARGET * upper
+    curve = Curve(table.__getitem__)
+    result = trim.search(curve)
+    check(result, curve)
+    assert result.code == predicted + best
+
+
+def test_falling_curve():
+    curve = Curve(linear(46000.0, 22000.0))
+    result = trim.search(curve)
+    check(result, curve)
+
+
+def test_parallel_mapper():
+    curve = Curve(proportional(33750.0))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        result = trim.search(curve, mapper=pool.map)
+    assert result.code == 15
+
+
+# drift figures
+
+def drift_points(base=TARGET):
+    return {(temp, vdd): base for temp in drift.TEMPS for vdd in drift.SUPPLIES}
+
+
+@pytest.mark.parametrize("worst", [(0.0, 1.14), (70.0, 1.26)])
+def test_drift_worst_in_either_place(worst):
+    points = drift_points()
+    points[15.0, 1.2] = TARGET * 1.03
+    points[worst] = TARGET * 0.92
+    result = drift.figures(points)
+    assert result["err_pct"] == pytest.approx(8.0)
+    assert result["temp_err_pct"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("worst", [0.0, 70.0])
+def test_drift_temperature_at_nominal_supply_only(worst):
+    points = drift_points()
+    points[45.0, 1.14] = TARGET * 1.09
+    points[worst, 1.2] = TARGET * 1.04
+    points[15.0, 1.2] = TARGET * 0.98
+    result = drift.figures(points)
+    assert result["err_pct"] == pytest.approx(9.0)
+    assert result["temp_err_pct"] == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("low, high", [(0.97, 1.02), (1.02, 0.97)])
+def test_supply_sensitivity_either_sign(low, high):
+    points = drift_points()
+    points[27.0, 1.14] = TARGET * low
+    points[27.0, 1.26] = TARGET * high
+    result = drift.figures(points)
+    assert result["ksup_pct_per_v"] == pytest.approx(0.05 / 0.12 * 100)
+
+
+# deck text
+
+def test_deck_text():
+    text = deck.oscillator("/tmp/header.spice", "/tmp/cells.spice", 22, deck.stop_time(32768.0),
+                           top=".subckt padtick VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUT\n.ends\n")
+    assert text.startswith("* ")
+    assert text.rstrip().endswith(".end")
+    for line in ["rtrim4 vdd trim4 1k", "rtrim3 0 trim3 1k", "rtrim2 vdd trim2 1k",
+                 "rtrim1 vdd trim1 1k", "rtrim0 0 trim0 1k", "cload out 0 30f",
+                 "vsup vsrc 0 pwl(0 0 10u {vdd})", "rsup vsrc vdd 10",
+                 "xdut vdd 0 trim4 trim3 trim2 trim1 trim0 out padtick",
+                 ".option method=gear reltol=1e-4", "set num_threads=1",
+                 "save v(out) v(vdd) i(vsup)", "write osc.raw v(out) v(vdd) i(vsup)"]:
+        assert line in text.splitlines()
+    stop = float(next(line for line in text.splitlines() if line.startswith("tran ")).split()[2])
+    assert stop == pytest.approx(250e-6 + 9.5 / 32768, rel=1e-3)
+
+
+def test_header_conditions():
+    header = spice.header(seed=5)
+    changed = deck.with_conditions(header, 70, 1.26)
+    assert changed.count(".temp") == 1 and ".temp 70" in changed
+    assert ".param vdd=1.26" in changed and "vdd=1.2\n" not in changed
+    assert ".option seed=5" in changed
+    models = [line for line in header.splitlines() if line.startswith(".lib")]
+    assert models == [line for line in changed.splitlines() if line.startswith(".lib")]
+
+
+def test_top_cell_has_no_includes(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text("* top\n.include leaf.spice\n.INC other.spice\n.subckt padtick A\n.ends\n")
+    assert deck.top_cell(top) == "* top\n.subckt padtick A\n.ends\n"
+
+
+# one die for every run of a sample
+
+@pytest.mark.skipif(not deck.TOP.exists(), reason="cells/padtick.spice, the whole oscillator, is not written yet")
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+def test_same_seed_same_frequency():
+    folder = spice.ROOT / "build/meas/pytest/seed"
+    netlist = deck.leaf_netlist(folder / "cells.spice")
+    header = spice.header(seed=5)
+    benches = [deck.Bench(header, netlist, folder / name, 27.0, 1.2) for name in ("first", "second")]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = list(pool.map(lambda bench: bench.simulate(16, 27.0, 1.2, 30000.0), benches))
+    assert runs[0]["freq_hz"] == runs[1]["freq_hz"]
+    assert 10000 < runs[0]["freq_hz"] < 100000
+
+
+# a failed simulation fails the bench
+
+def run_bench(module, **settings):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment.update(settings)
+    return subprocess.run([sys.executable, "-m", module], cwd=spice.ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("module", ["padtick.trim", "padtick.drift"])
+def test_bench_without_signoff_fails(module):
+    done = run_bench(module)
+    assert done.returncode != 0
+    assert "SIGNOFF_HEADER" in done.stderr
+    assert done.stdout == ""
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+@pytest.mark.parametrize("module", ["padtick.trim", "padtick.drift"])
+def test_bench_with_missing_cells_fails(module):
+    # a netlist without the leaf cells makes ngspice stop at once
+    folder = spice.ROOT / "build/meas/pytest/failing" / module
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(spice.header())
+    (folder / "cells.spice").write_text("* no cells\n")
+    done = run_bench(module, SIGNOFF_HEADER=str(folder / "header.spice"),
+                     SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_DIR=str(folder / "run"),
+                     SIGNOFF_TEMP="27", SIGNOFF_VDD="1.2", SIGNOFF_CORNER="tt", SIGNOFF_SEED="0")
+    assert done.returncode == 1
+    assert "ngspice failed" in done.stderr
+    assert done.stdout == ""
