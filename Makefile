@@ -1,32 +1,40 @@
-# Padtick: tables, the oscillator at typical, tests and sign-off
+# Padtick: the oscillator at typical, tests and sign-off
 
-PYTHON ?= python3
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python
 JOBS ?= 8
 export PYTHONPATH := $(CURDIR)
+export PATH := $(VENV)/bin:$(PATH)
 
-.PHONY: all test pytest signoff pending osc tables clean
+.PHONY: all osc test pytest signoff pending tables clean
 
 all: test
+
+# pinned Python packages in a venv of the project's own
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $(PYTHON)
+
+# the oscillator at typical: frequency, duty cycle, current and a waveform plot
+osc: $(PYTHON)
+	$(PYTHON) -m padtick.run_osc
 
 # what CI runs
 test: pytest signoff pending
 
-pytest:
+pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(PYTHON)
 	signoff run -j $(JOBS) signoff/padtick.toml
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# the oscillator at typical, with a waveform plot in build/osc/
-osc:
-	$(PYTHON) -m padtick.run_osc
-
-# sizing tables (minutes each)
-tables:
+# sizing tables, minutes each
+tables: $(PYTHON)
 	$(PYTHON) design/gmid.py
 	$(PYTHON) design/stack.py
 	$(PYTHON) design/delay.py

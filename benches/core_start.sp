@@ -32,26 +32,6 @@ xd31 diode diode d3a 0 sg13_lv_nmos w=2u l=10u
 xd32 d3a diode d3b 0 sg13_lv_nmos w=2u l=10u
 xd33 d3b diode 0 0 sg13_lv_nmos w=2u l=10u
 
-* live operating point, every node near its running level
-* The op only finds the running state when the long strings start near it as well.
-.nodeset v(xcore.pb)={vdd-0.25} v(xcore.xbias.ng)=0.3 v(xcore.xbias.x)={vdd}
-+ v(xcore.xbias.ga)=0.38 v(xcore.xbias.mda_1)=0.065 v(xcore.xbias.gb)={vdd-0.79}
-+ v(xcore.xbias.mdb_1)={vdd-0.055} v(xcore.xbias.mdb_2)={vdd-0.115} v(xcore.xbias.mdb_3)={vdd-0.2}
-+ v(xcore.xbias.s)={vdd-0.034} v(xcore.xbias.sm)={vdd-0.012}
-+ v(xcore.xbias.msa_1)={vdd-0.003} v(xcore.xbias.msa_2)={vdd-0.006} v(xcore.xbias.msa_3)={vdd-0.009}
-+ v(xcore.xbias.msb_1)={vdd-0.0139} v(xcore.xbias.msb_2)={vdd-0.0153} v(xcore.xbias.msb_3)={vdd-0.0167} v(xcore.xbias.msb_4)={vdd-0.0181}
-+ v(xcore.xbias.msb_5)={vdd-0.0195} v(xcore.xbias.msb_6)={vdd-0.0209} v(xcore.xbias.msb_7)={vdd-0.0223} v(xcore.xbias.msb_8)={vdd-0.0237}
-+ v(xcore.xbias.msb_9)={vdd-0.0251} v(xcore.xbias.msb_10)={vdd-0.0265} v(xcore.xbias.msb_11)={vdd-0.0279} v(xcore.xbias.msb_12)={vdd-0.0293}
-+ v(xcore.xbias.msb_13)={vdd-0.0307} v(xcore.xbias.msb_14)={vdd-0.0321} v(xcore.xbias.msb_15)={vdd-0.0335}
-+ v(xcore.xbias.mn2a_1)=0.08 v(xcore.xbias.mn2a_2)=0.045 v(xcore.xbias.mn2a_3)=0.02
-+ v(xcore.xbias.mn2b_1)=0.08 v(xcore.xbias.mn2b_2)=0.045 v(xcore.xbias.mn2b_3)=0.02
-+ v(xcore.xbias.mn1a_1)=0.08 v(xcore.xbias.mn1a_2)=0.045 v(xcore.xbias.mn1a_3)=0.02
-+ v(xcore.xbias.mn1b_1)=0.08 v(xcore.xbias.mn1b_2)=0.045 v(xcore.xbias.mn1b_3)=0.02
-+ v(xcore.xbias.mnb_1)=0.08 v(xcore.xbias.mnb_2)=0.045 v(xcore.xbias.mnb_3)=0.02
-+ v(xcore.xtrim.d0)={vdd} v(xcore.xtrim.d1)={vdd} v(xcore.xtrim.d2)={vdd} v(xcore.xtrim.d3)={vdd}
-+ v(xcore.xtrim.d4)=0.2 v(iosc)=0.2 v(diode)=0.2
-+ v(d1a)=0.037 v(d2a)=0.037 v(d3a)=0.037 v(d1b)=0.014 v(d2b)=0.014 v(d3b)=0.014
-
 .control
 op
 let live = vsense#branch

@@ -14,16 +14,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from stack import core_netlist, nodeset, settle  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build/core/checks"
+RUNS = ROOT / "build/core2/checks"
 SEEDS = range(1, 21)
 
 
 def probed_bias():
     """The bias cell with ammeters on the stack gates, the stack's rail end and the start-up drain."""
     text = (ROOT / "cells/ptk_bias.spice").read_text()
-    text = re.sub(r"^(xmsa\d+ \S+) GA (VDD) ", r"\1 GA_stack VDD_stack ", text, flags=re.M)
-    text = re.sub(r"^(xmsa\d+ \S+) GA ", r"\1 GA_stack ", text, flags=re.M)
-    text = re.sub(r"^(xmsb\d+ \S+) GB ", r"\1 GB_stack ", text, flags=re.M)
+    text = re.sub(r"^(xmsa\d* \S+) GA (VDD) ", r"\1 GA_stack VDD_stack ", text, flags=re.M)
+    text = re.sub(r"^(xmsa\d* \S+) GA ", r"\1 GA_stack ", text, flags=re.M)
+    text = re.sub(r"^(xmsb\d* \S+) GB ", r"\1 GB_stack ", text, flags=re.M)
     text = re.sub(r"^xms NG ", "xms NG_startup ", text, flags=re.M)
     probes = ("vgate_a GA GA_stack 0\nvgate_b GB GB_stack 0\nvbranch VDD VDD_stack 0\n"
               "vstartup NG_startup NG 0\n.ends ptk_bias")

@@ -7,7 +7,7 @@ import numpy as np
 from padtick import spice
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build/core/gmid"
+RUNS = ROOT / "build/core2/gmid"
 LENGTHS = [0.5, 2, 10, 40]
 WIDTH = 2
 DENSITIES = [1, 10, 100, 1000, 10000]

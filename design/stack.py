@@ -12,7 +12,7 @@ import numpy as np
 from padtick import spice
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build/core/stack"
+RUNS = ROOT / "build/core2/stack"
 TEMPS = [0, 15, 27, 45, 70]
 SUPPLIES = [1.14, 1.2, 1.26]
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
@@ -77,7 +77,7 @@ def sweep_core(process, bias_text=None, name=None, temps=TEMPS, supplies=SUPPLIE
     """IOSC at code 16 over temperature at 1.2 V and over supply at 27 C.
 
     Each sweep starts from the 27 C, 1.2 V point and walks outwards, so every point starts from
-    its neighbour. Separate operating points failed to converge on the series strings.
+    its neighbour.
     """
     voltages = settle(process, bias_text, (name or f"core_{process}") + "_settle")
     deck = "core sweep\n" + spice.header(process=process) + ".option method=gear reltol=1e-4\n"
@@ -125,10 +125,10 @@ def triode_table(process="tt"):
 
 
 def derived_gate_variants():
-    """The derived segment's gate drive, set by the length of its diode string."""
+    """The derived segment's gate drive, set by the length of its diode."""
     text = (ROOT / "cells/ptk_bias.spice").read_text()
-    return {length: re.sub(r"(xmdb\d .*sg13_lv_pmos w=0\.3u l=)[0-9.]+u", rf"\g<1>{length}u", text)
-            for length in ("50", "77.5", "120")}
+    return {length: re.sub(r"(xmdb .*sg13_lv_pmos w=[0-9.]+u l=)[0-9.]+u", rf"\g<1>{length}u", text)
+            for length in ("150", "230", "350")}
 
 
 def main():
@@ -149,14 +149,14 @@ def main():
             lambda item: sweep_core("tt", item[1], f"variant_{item[0]}", supplies=[1.2]), variants.items())))
         corners = dict(zip(PROCESSES, pool.map(sweep_core, PROCESSES)))
 
-    lines += ["", "IOSC (nA) at code 16 against temperature, tt, 1.2 V, by length of each device in the derived gate's diode string"]
+    lines += ["", "IOSC (nA) at code 16 against temperature, tt, 1.2 V, by length of the derived gate's diode"]
     lines.append("length_um  " + "  ".join(f"{t:5d}C" for t in TEMPS) + "  slope_%/K")
     figure, axis = plt.subplots(figsize=(6, 4))
     for length, table in curves.items():
         values = [table[(t, 1.2)] * 1e9 for t in TEMPS]
         slope = (values[-1] - values[0]) / 70 / values[2] * 100
         lines.append(f"{length:>9}  " + "  ".join(f"{v:6.2f}" for v in values) + f"  {slope:+.3f}")
-        label = f"diode string 4 x {length} um" + (" (drawn)" if length == "77.5" else "")
+        label = f"diode {length} um" + (" (drawn)" if length == "230" else "")
         axis.plot(TEMPS, values, marker="o", label=label)
     axis.set_xlabel("Temperature (C)")
     axis.set_ylabel("IOSC at code 16 (nA)")

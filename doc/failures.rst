@@ -40,3 +40,47 @@ Weak start-up
 The live operating point was hard to find
    The op of the core_start bench sometimes landed in the zero-current state at ss, 0 C,
    1.14 V. Nodesets near the live levels fixed it for the first cut.
+
+Ring and buffer
+---------------
+
+Time step too small on the reference nodes
+   Transients stopped now and then with a time step too small at IOSC or VBN. The same deck
+   passed with the kit's gate-current model switched off, which we used only to find the cause,
+   never in a bench. It came more often with 20 um units and with fast edges on the buffer's
+   first node. The units are 10 um long and every deck uses gear integration at reltol 1e-4.
+
+A symmetric candidate ring never started
+   A five-stage candidate with bench diodes sat at its balance point in the noiseless run.
+   The candidate bench puts 5 fF on one node. In the product the buffer on OSC breaks the
+   symmetry, and start-up is checked from a supply ramp with no initial condition.
+
+Deciding NMOS of the buffer too wide
+   At 0.3/30 the buffer tripped near 0.33 V on the ring's slow rising edge, so OUT ran at
+   47.6% duty, and its gate loaded OSC enough to move the frequency by 4.6%. At 0.15/30 the duty
+   is 49.95%.
+
+Reference stack out of saturation at ff_hot
+   With 8/10 NMOS units the diode sat at 0.13 V and its three-high stack left saturation at
+   ff, 70 C, so the copy ran 27% high and the ff frequency bent up 7.5% from 27 to 70 C. The
+   2/10 units hold the reference branch at 31 to 33 nA at every corner, at the cost of ring
+   mismatch rising from 0.47% to 0.72%.
+
+Starving ratio chosen on the wrong units
+   With 4/20 units a 3 to 1 starving ratio looked best, but with the final 2/10 units its
+   temperature slope turned positive (+0.065 %/K), so the ring went back to 2 to 1, which keeps
+   both slopes of the sign that the bias cancels.
+
+Whole circuit
+-------------
+
+Frequency still moving in the record
+   With the first core the bias settled with a time constant near 120 us, so the frequency
+   fell from 38.9 to 35.0 kHz between 250 and 600 us and a four-cycle reading moved by 0.5%
+   with the phase of the first edge. PB carried about 40 pF. The second core cut the gate area
+   on the loop's slow nodes.
+
+One transient took a minute
+   The first whole-oscillator transient of 600 us took 58 to 100 s, against 13 s for ring and
+   buffer alone. A 20 ns print step forced 30,000 time points, and the first core's strings of
+   short series devices held millivolt nodes on femtofarads. Both were removed.

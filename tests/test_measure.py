@@ -1,6 +1,7 @@
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -8,8 +9,12 @@ import pytest
 
 from padtick import measure, spice
 
-CASES = Path(__file__).resolve().parent / "cases"
-ROOT = CASES.parent.parent
+# The raw inputs are written afresh by their generator in tests/cases/ for every session,
+# so no waveform file is kept in the repository.
+GENERATOR = Path(__file__).resolve().parent / "cases" / "make_cases.py"
+ROOT = GENERATOR.parent.parent.parent
+CASES = Path(tempfile.mkdtemp(prefix="padtick-cases-"))
+subprocess.run([sys.executable, GENERATOR, CASES], check=True)
 
 # answers of tests/cases/make_cases.py
 SWING_PCT = (1.15 - 0.05) / 1.2 * 100
@@ -155,7 +160,3 @@ write pulse.raw v(out) v(vdd) i(vsup)
     assert result["iavg_na"] == pytest.approx(1.2 / (1e6 + 10) * 1e9, rel=1e-6)
 
 
-def test_cases_match_their_generator(tmp_path):
-    subprocess.run([sys.executable, CASES / "make_cases.py", tmp_path], check=True)
-    for made in sorted(tmp_path.glob("*.raw")):
-        assert made.read_bytes() == (CASES / made.name).read_bytes(), made.name
