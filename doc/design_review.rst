@@ -93,5 +93,15 @@ that covers it now. A later review of the plan added the cases at the end of the
        temperature slope (+0.15 %/K) that the ring needs, so drift stays above 10% at 70 C and
        1.26 V for any ratio.
      - high
-     - See below.
-     - ``design/stack.py``; drift and supply_sensitivity at every corner.
+     - The derived segment's gate hangs a long PMOS diode below VDD and carries half the loop
+       current, so its drive has a slope of its own that the diode length sets. The length
+       ratio of the two segments then sets the supply slope.
+     - ``design/stack.py`` (IOSC against temperature for three diode lengths, and both slopes
+       at every process corner); drift, drift_temp and supply_sensitivity at every corner.
+
+Two changes since the review touch the plan. The pair and the triode stack are PMOS, because an
+NMOS stack leaked through its gates even at low drive at ff_hot (finding 3). IOSC is still
+sourced by PMOS trim units, so the chain keeps its polarity and no port moves. The start-up path
+injects into the NMOS mirror's diode node. In this loop no node divides its error by ln(K), so
+its off current moves IOSC by (1 + 1/ln K) times its ratio to the loop current. At the 6.6 pA
+that ``design/bias_checks.py`` measures at ff_hot this is about 0.05%.

@@ -41,6 +41,29 @@ The live operating point was hard to find
    The op of the core_start bench sometimes landed in the zero-current state at ss, 0 C,
    1.14 V. Nodesets near the live levels fixed it for the first cut.
 
+Strings of short triode devices
+   The first stack had a 16-device derived segment of 0.47 um devices and the mirror used
+   strings of four 77 um devices. Their inner nodes sat millivolts apart on femtofarads, and
+   core plus ring took 175 s for 600 us. Two- and four-device segments and single long mirror
+   devices brought the whole oscillator to about 40 s. Single stack devices were faster still
+   but raised IOSC's mismatch to 4.4%, because the width sigma of a 0.15 um device no longer
+   averaged.
+
+Slow bias settling
+   The loop's slow pole was the 1540 um2 of gate on the mirror node NG, with the derived gate's
+   diode as a second pole. A mirror of half that area and a narrow diode settle IOSC within
+   0.14% by 200 us at every corner. The smaller mirror doubled its mismatch (IOSC 2.4% against
+   1.55%), which sigma_untrimmed still carries.
+
+Static start-up latched
+   A start-up whose hold node was pulled down by a long NMOS latched at 958 nA. Its rail gate
+   rose to 1.05 V, cut off the rail segment, and the start-up device fed the loop for good. The
+   capacitor-held start-up stayed.
+
+Shorter pair to cut PB's capacitance
+   An MP2 of 5 um length dropped IOSC by 7% and steepened its temperature slope, so the pair kept
+   its 10 um units.
+
 Ring and buffer
 ---------------
 

@@ -1,0 +1,74 @@
+Padtick datasheet
+=================
+
+Padtick is a 32.768 kHz timebase for the always-on domain of a sensor hub on IHP SG13G2. It runs
+from the always-on rail (1.14 to 1.26 V) on sg13_lv devices, draws about 265 nA with its output
+driving the counter input, and is trimmed once at 27 C and 1.2 V by a 5-bit code on pins.
+
+Every figure on this page comes from the sign-off run named under Results, on the schematic
+netlists with the kit's estimated wire loads. The core is not drawn yet, so no figure is from an
+extracted layout, and the model is not written yet.
+
+How it works
+------------
+
+The bias is a PMOS beta multiplier. Its pair (16 units against 64 units of 2/10) works in weak
+inversion, so the voltage across the degeneration is Vt ln 4, about 36 mV at 27 C. The
+degeneration is a stack of minimum-width PMOS devices in triode, in two segments:
+
+* The rail segment (two devices of 0.15/2.6) is gated one long NMOS diode above VSS, so its drive
+  follows VDD and the loop current rises with the supply.
+* The derived segment (four devices of 0.15/2.49) is gated from a long PMOS diode that hangs below
+  VDD and carries half the loop current. Its drive has no supply slope, and its temperature slope
+  is set by the diode's length.
+
+The loop carries about 22 nA a branch. A capacitor-held start-up device injects into the NMOS
+mirror's diode node during the supply ramp and is turned off by a copy of the loop current.
+
+The trim mirror copies the pair's reference unit: 28 base units are always on, and branches of 1,
+2, 4, 8 and 16 units join IOSC through NMOS switches driven by TRIM0 to TRIM4. IOSC is 60 nA at
+code 16 at tt. Code 0 gives 28/44 of that and code 31 gives 59/44.
+
+The ring has seven stages. Each stage's pull-down is starved at IOSC and its pull-up at IOSC/2,
+from reference diodes built as 3 by 3 arrays of stage-size units, and each stage output carries a
+107 fF MIM capacitor. The buffer's first stage is starved 2 to 1 with a long deciding NMOS, so it
+switches cleanly near the ring's own threshold, and a restoring stage and a driver follow.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - Always-on rail, 1.14 to 1.26 V
+   * - TRIM4 to TRIM0
+     - in
+     - Static CMOS trim code, TRIM4 weighs 16; high adds units
+   * - OUT
+     - out
+     - Full-swing 32.768 kHz clock for the counter input (30 fF)
+
+Results
+-------
+
+RESULTS_TABLE
+
+Area
+----
+
+The layout is not drawn yet, so only the device areas are known. The core (bias and trim mirror)
+holds 3280 um2 of gate and a 100 um2 MIM capacitor. The ring holds 810 um2 of gate and 7 MIM
+capacitors of 71 um2, which the plan places over its devices, and the buffer 47 um2 of gate.
+With the usual spacing, wells and guard ring of a matched analog layout we expect the drawn core
+near 6000 um2 and the whole oscillator near 9000 um2. This is an estimate, not a measured area.
+
+Not yet covered
+---------------
+
+The model, the period-jitter estimate, the drawn and extracted core, the trim-search logic and
+the planted faults are not built yet. They stand in signoff/pending, which CI prints.
