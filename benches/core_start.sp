@@ -1,8 +1,8 @@
 * Core start-up: IOSC after a 100 us supply ramp, mid code, into the ring's reference diode
 .include ../cells/ptk_core.spice
 
-* Trapezoidal integration and a 0.5 us step limit: with gear or longer steps the kit's MOS
-* models stopped now and then on a time step too small in the first microsecond of the ramp.
+* A 0.5 us step limit and the 10 pF decoupling below: without them the kit's MOS models
+* stopped now and then on a time step too small in the first microsecond of the ramp.
 .option reltol=1e-4
 
 * supply, ramped through the rail resistance and its decoupling

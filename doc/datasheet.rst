@@ -2,7 +2,7 @@ Padtick datasheet
 =================
 
 Padtick is a 32.768 kHz timebase for the always-on domain of a sensor hub on IHP SG13G2. It runs
-from the always-on rail (1.14 to 1.26 V) on sg13_lv devices, draws about 265 nA with its output
+from the always-on rail (1.14 to 1.26 V) on sg13_lv devices, draws about 260 nA with its output
 driving the counter input, and is trimmed once at 27 C and 1.2 V by a 5-bit code on pins.
 
 Every figure on this page comes from the sign-off run named under Results, on the schematic
@@ -56,7 +56,91 @@ Pins
 Results
 -------
 
-RESULTS_TABLE
+The figures below come from ``signoff run -j 8 signoff/padtick.toml`` on commit f22a3ad, on this machine's 8 cores (SIGNOFF OPEN: every binding miss is a part not built yet, listed in signoff/pending). Every figure is from the schematic netlists, simulated as transistors with the kit's estimated wire loads. No core layout is drawn yet, so the rows that the specification judges extracted are still judged on the schematic, and the model rows have no figure yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Result
+     - Worst at
+     - From
+   * - function_tt: frequency at code 16, tt
+     - 31.13 to 34.41 kHz
+     - 34.156 kHz
+     - tt
+     - schematic
+   * - function_corners: output swing
+     - at least 95%
+     - 99.997%
+     - ff_hot, 70 C, 1.14 V
+     - schematic
+   * - trim_error: error at the best code, 27 C, 1.2 V
+     - at most 2.5%
+     - 1.13%
+     - ff_hot
+     - schematic
+   * - trim_error_mismatch: the same, worst of 30 samples
+     - at most 2.5%
+     - 1.15%
+     - tt, sample 23
+     - schematic
+   * - trim_span: reach of codes 0 and 31 beyond 32.768 kHz
+     - at least 9%
+     - 9.47%
+     - ss_cold
+     - schematic
+   * - drift: error over 0 to 70 C and 1.14 to 1.26 V after trim
+     - at most 10%
+     - 7.47%
+     - ss_cold
+     - schematic
+   * - drift_temp (stretch): error over 0 to 70 C at 1.2 V
+     - at most 6%
+     - 5.97%
+     - sf
+     - schematic
+   * - supply_sensitivity (stretch)
+     - at most 40 %/V
+     - 48.5 %/V (missed)
+     - ss_cold
+     - schematic
+   * - sigma_untrimmed: 1-sigma spread over mean, 30 samples
+     - at most 3%
+     - 2.49%
+     - tt
+     - schematic
+   * - supply_current at the trimmed code, 30 fF load
+     - at most 500 nA
+     - 259 nA
+     - tt
+     - schematic
+   * - duty cycle
+     - 40 to 60%
+     - 48.8 to 51.3%
+     - ss_cold, 70 C, 1.14 V
+     - schematic
+   * - startup: first full-swing edge after a 100 us ramp
+     - at most 1000 us
+     - 101 us
+     - tt, 70 C, 1.14 V
+     - schematic
+   * - bias_start: core alone, IOSC within 10% of its live level
+     - at most 1000 us
+     - 115 us
+     - ss_cold, 70 C, 1.14 V
+     - schematic
+   * - trim_step, model_agreement
+     - 5%, 1.5%
+     - not built
+     - 
+     - model
+   * - logic_bench, logic_reset, logic_slack_slow, logic_slack_fast, logic_routed
+     - 0
+     - not built
+     - 
+     - RTL and layout
 
 Area
 ----

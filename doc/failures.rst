@@ -107,3 +107,12 @@ One transient took a minute
    The first whole-oscillator transient of 600 us took 58 to 100 s, against 13 s for ring and
    buffer alone. A 20 ns print step forced 30,000 time points, and the first core's strings of
    short series devices held millivolt nodes on femtofarads. Both were removed.
+
+Trim span short at ss
+   With code 16 at 33.77 kHz at tt, code 31 reached only 8.18% above 32.768 kHz at ss with wcs
+   MIM (sign-off run on commit b8a32a7), against the 9% that trim_span asks. IOSC falls to about
+   49 nA at ss because the rail segment's drive loses both thresholds there, and the wcs MIM takes
+   another 9%. The ring's timing capacitors went from 8.51 to 8.45 um a side, which puts code 16
+   at 34.16 kHz at tt, inside function_tt's 34.41 kHz, and code 31 at ss 9.47% above target
+   (sign-off run on commit f22a3ad).
+   The ff end keeps 21.7% below target at code 0.
