@@ -5,8 +5,9 @@ Padtick is a 32.768 kHz timebase for the always-on domain of a sensor hub on IHP
 from the always-on rail (1.14 to 1.26 V) on sg13_lv devices, draws about 260 nA with its output
 driving the counter input, and is trimmed once at 27 C and 1.2 V by a 5-bit code on pins.
 
-Every figure on this page comes from the sign-off run named under Results, on the schematic
-netlists with the kit's estimated wire loads. The core is not drawn yet, so no figure is from an
+Every measured figure under Results comes from the sign-off run named there, on the schematic
+netlists with the kit's estimated wire loads. The currents quoted in the text come from
+design/bias_checks.py and design/delay.py, and the areas from the netlists' device sizes. The core is not drawn yet, so no figure is from an
 extracted layout, and the model is not written yet.
 
 How it works

@@ -18,7 +18,7 @@ that covers it now. A later review of the plan added the cases at the end of the
    * - 1
      - With equal starving a stage holds while its input lies between the two switch thresholds,
        so the period is N C (2 VDD - VGSn - VSGp - 2 Vds) / I and not N C VDD / I. With the
-       first 1.5 pF the ring ran at 23 to 26 kHz, and its own slopes at a fixed current
+       planned 1.5 pF the ring would run at 23 to 26 kHz, and its own slopes at a fixed current
        (about -0.15 %/K and -120 %/V) were in no budget.
      - high
      - N C sized from the window formula. Delay tables of the real stage driven by a real
@@ -97,7 +97,10 @@ that covers it now. A later review of the plan added the cases at the end of the
        current, so its drive has a slope of its own that the diode length sets. The length
        ratio of the two segments then sets the supply slope.
      - ``design/stack.py`` (IOSC against temperature for three diode lengths, and both slopes
-       at every process corner); drift, drift_temp and supply_sensitivity at every corner.
+       at every process corner); drift, drift_temp and supply_sensitivity at every corner. The
+       sign-off run on commit f22a3ad gives drift of 7.47% at worst (ss_cold), so the case no
+       longer fails. The supply slope still spreads over the corners (supply_sensitivity 48.5
+       %/V at ss_cold against the stretch 40 %/V).
 
 Two changes since the review touch the plan. The pair and the triode stack are PMOS, because an
 NMOS stack leaked through its gates even at low drive at ff_hot (finding 3). IOSC is still

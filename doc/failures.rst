@@ -2,6 +2,8 @@ Design failures
 ===============
 
 Each entry is a design or bench failure met on the way, with its cause and the fix taken.
+Unless an entry names a sign-off run, its figures were printed by design runs of the scripts in
+design/ on the cells of that time, or by short exploratory runs whose decks were not kept.
 
 Bias and trim
 -------------
