@@ -3,7 +3,7 @@
 .include ../cells/padtick.spice
 
 * supply with its source impedance
-vsup vsrc 0 pwl(0 0 10u {vdd})
+vsup vsrc 0 dc {vdd}
 rsup vsrc vdd 10
 
 * mid code 16 from the hub, through its drivers' resistance
@@ -18,13 +18,19 @@ xdut vdd 0 trim4 trim3 trim2 trim1 trim0 out padtick
 * counter input
 cload out 0 30f
 
+* The run starts from the operating point with the bias live, so no settling is simulated.
+* The ring would sit at its balance point there, so one stage output starts at ground. A bias
+* found dead gives no edges and the measure fails. Start-up from a ramp is the startup bench's.
+.ic v(xdut.xring.n3)=0
+
 .option method=gear reltol=1e-4
 
-* The record starts at 250 us, after the bias has settled and the ring has started, so
-* the first cycles that measure.py skips are already clean.
+* The first cycle after the kick already matches later ones within 0.001%, so measure.py skips
+* one and reads four. 300 us holds six periods at 22 kHz, below the slowest corner.
+* A 100 ns step ceiling moves the frequency by 0.06% from 50 ns at tt.
 .control
 save v(out) v(vdd) i(vsup)
-tran 50n 600u 250u
+tran 100n 300u
 write osc.raw v(out) v(vdd) i(vsup)
 .endc
 

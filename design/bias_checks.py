@@ -32,7 +32,7 @@ def probed_bias():
 
 def leakage(corner):
     deck = f"bias checks at {corner}\n" + spice.corner_header(corner) + ".option method=gear reltol=1e-4\n"
-    settings = spice.CORNERS[corner]
+    settings = spice.corners()[corner]
     voltages = settle(settings["process"], name=f"checks_{corner}", temp=settings["temp"], vdd=settings["vdd"])
     deck += core_netlist(probed_bias()) + nodeset(voltages) + """.control
 op

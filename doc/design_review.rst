@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given
-only the requirements and the plan. Each finding below is a case worked through the plan that
-failed. The table keeps the case, its severity, the fix taken into the plan and the test or run
-that covers it now. A later review of the plan added the cases at the end of the table.
+The plan was reviewed by reading, before design work, with only the requirements and the plan
+at hand. Each finding below is a case worked through the plan that failed. The table keeps the
+case, its severity, the fix taken into the plan and the test or run that covers it now. A second
+reading of the plan added the cases at the end of the table.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +80,11 @@ that covers it now. A later review of the plan added the cases at the end of the
      - Matched devices at minimum width carry the kit's 4 nm width sigma, and the stack's own
        width term was missing from the mismatch split.
      - medium
-     - Width sigma in the split; matched devices are wider than the minimum.
+     - Width sigma in the split. The pair and trim units (2 um), the NMOS mirror (0.7 um) and
+       the ring's units (2 um) are wider than the minimum. The triode stack is not: both segments stay at
+       0.15 um to hold their gate current under 0.5% of the branch (finding 3), and each is
+       split into two and four series devices so that their width sigma averages.
+       ``design/bias_checks.py`` gives the stack 0.85% and 0.96% of IOSC's spread.
      - sigma_untrimmed.
    * - 11
      - With the pair's bulk on the rail the loop sets Vt ln(K), not n Vt ln(K), across the

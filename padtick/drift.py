@@ -1,9 +1,8 @@
 """Drift of the trimmed oscillator over 0 to 70 C and 1.14 to 1.26 V, run by signoff as a command bench."""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
-from padtick import deck, measure, spice, trim
+from padtick import deck, trim
 
 TRIM_TEMP, TRIM_VDD = 27.0, 1.2
 TEMPS = (0.0, 15.0, 27.0, 45.0, 70.0)
@@ -22,37 +21,18 @@ def figures(frequencies, target=deck.TARGET_HZ):
     }
 
 
-def main():
-    try:
-        bench = deck.Bench.from_environment()
-    except (deck.BenchError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
+def points(bench):
+    chosen, _ = trim.search_bench(bench, TRIM_TEMP, TRIM_VDD)
 
-    runs = {}
-
-    def frequency(code):
-        expected = trim.expected_frequency(code, runs)
-        runs[code] = bench.simulate(code, TRIM_TEMP, TRIM_VDD, expected)
-        return runs[code]["freq_hz"]
-
-    try:
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            chosen = trim.search(frequency, mapper=pool.map)
-
-            # the trim point itself was run by the search with the same header
-            points = [(temp, vdd) for temp in TEMPS for vdd in SUPPLIES if (temp, vdd) != (TRIM_TEMP, TRIM_VDD)]
-            expected = chosen.frequency * 0.9
-            results = pool.map(lambda point: bench.simulate(chosen.code, *point, expected), points)
-            frequencies = {point: result["freq_hz"] for point, result in zip(points, results)}
-    except (spice.SimulationError, measure.RawFileError, measure.MeasureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-
-    frequencies[TRIM_TEMP, TRIM_VDD] = chosen.frequency
-    deck.report(figures(frequencies))
-    return 0
+    # the trim point itself was run by the search with the same header
+    frequencies = {(TRIM_TEMP, TRIM_VDD): chosen.frequency}
+    for temp in TEMPS:
+        for vdd in SUPPLIES:
+            if (temp, vdd) not in frequencies:
+                run = bench.simulate(chosen.code, temp, vdd, 0.9 * chosen.frequency)
+                frequencies[temp, vdd] = run["freq_hz"]
+    return figures(frequencies)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(deck.command(points))

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -10,14 +11,17 @@ MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
 ROOT = Path(__file__).resolve().parent.parent
 
-# the sign-off corners, as the specification's limits give them
-CORNERS = {
-    "tt": dict(process="tt", vdd=1.2, temp=27, res="typ", cap="typ"),
-    "ss_cold": dict(process="ss", vdd=1.14, temp=0, res="wcs", cap="wcs"),
-    "ff_hot": dict(process="ff", vdd=1.26, temp=70, res="bcs", cap="bcs"),
-    "sf": dict(process="sf", vdd=1.2, temp=27, res="typ", cap="typ"),
-    "fs": dict(process="fs", vdd=1.2, temp=27, res="typ", cap="typ"),
-}
+LIMITS = ROOT / "signoff/padtick.limits.toml"
+
+
+def corners(path=LIMITS):
+    """The sign-off corners by name, as the specification's limits give them."""
+    with open(path, "rb") as file:
+        table = tomllib.load(file)
+    return {corner["name"]: dict(process=corner["process"], vdd=corner["vdd"], temp=corner["temp"],
+                                 res=corner.get("res", "typ"), cap=corner.get("cap", "typ"))
+            for corner in table["corner"]}
+
 
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|Timestep too small|simulation\(s\) aborted|"
                    r"Unable to open input file|^Undefined parameter|Too (few|many) parameters", re.I | re.M)
@@ -44,7 +48,7 @@ def header(process="tt", temp=27, vdd=1.2, res="typ", cap="typ", seed=None):
 
 
 def corner_header(name, **changes):
-    settings = dict(CORNERS[name])
+    settings = corners()[name]
     settings.update(changes)
     return header(**settings)
 

@@ -1,10 +1,9 @@
 """Trim search on the whole oscillator at 27 C and 1.2 V, run by signoff as a command bench."""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
-from padtick import deck, measure, spice
+from padtick import deck
 
 CODES = range(32)
 
@@ -69,30 +68,22 @@ def expected_frequency(code, runs):
     return deck.nominal_frequency(code) * 0.8
 
 
-def main():
-    try:
-        bench = deck.Bench.from_environment()
-    except (deck.BenchError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-
+def search_bench(bench, temp, vdd):
+    """The search on the whole oscillator at one temperature and supply, with its runs by code."""
     runs = {}
 
     def frequency(code):
-        runs[code] = bench.simulate(code, bench.temp, bench.vdd, expected_frequency(code, runs))
+        runs[code] = bench.simulate(code, temp, vdd, expected_frequency(code, runs))
         return runs[code]["freq_hz"]
 
-    try:
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            trim = search(frequency, mapper=pool.map)
-    except (spice.SimulationError, measure.RawFileError, measure.MeasureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+    return search(frequency), runs
 
-    deck.report({"code": trim.code, "f_hz": trim.frequency, "err_pct": trim.error_pct,
-                 "span_pct": trim.span_pct, "iavg_na": runs[trim.code]["iavg_na"]})
-    return 0
+
+def figures(bench):
+    trim, runs = search_bench(bench, bench.temp, bench.vdd)
+    return {"code": trim.code, "f_hz": trim.frequency, "err_pct": trim.error_pct,
+            "span_pct": trim.span_pct, "iavg_na": runs[trim.code]["iavg_na"]}
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(deck.command(figures))

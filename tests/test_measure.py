@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -134,7 +133,6 @@ def test_command_fails(name):
 
 # ngspice's own output
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 @pytest.mark.parametrize("kind", ["binary", "ascii"])
 def test_reads_ngspice_output(kind):
     # a 30% pulse into the output node and 1 MOhm on the supply

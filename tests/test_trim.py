@@ -1,5 +1,4 @@
 import os
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -162,13 +161,13 @@ def test_deck_text():
     assert text.rstrip().endswith(".end")
     for line in ["rtrim4 vdd trim4 1k", "rtrim3 0 trim3 1k", "rtrim2 vdd trim2 1k",
                  "rtrim1 vdd trim1 1k", "rtrim0 0 trim0 1k", "cload out 0 30f",
-                 "vsup vsrc 0 pwl(0 0 10u {vdd})", "rsup vsrc vdd 10",
+                 "vsup vsrc 0 dc {vdd}", "rsup vsrc vdd 10", ".ic v(xdut.xring.n3)=0",
                  "xdut vdd 0 trim4 trim3 trim2 trim1 trim0 out padtick",
                  ".option method=gear reltol=1e-4", "set num_threads=1",
                  "save v(out) v(vdd) i(vsup)", "write osc.raw v(out) v(vdd) i(vsup)"]:
         assert line in text.splitlines()
     stop = float(next(line for line in text.splitlines() if line.startswith("tran ")).split()[2])
-    assert stop == pytest.approx(250e-6 + 9.5 / 32768, rel=1e-3)
+    assert stop == pytest.approx(6.5 / 32768, rel=1e-3)
 
 
 def test_header_conditions():
@@ -189,8 +188,6 @@ def test_top_cell_has_no_includes(tmp_path):
 
 # one die for every run of a sample
 
-@pytest.mark.skipif(not deck.TOP.exists(), reason="cells/padtick.spice, the whole oscillator, is not written yet")
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 def test_same_seed_same_frequency():
     folder = spice.ROOT / "build/meas/pytest/seed"
     netlist = deck.leaf_netlist(folder / "cells.spice")
@@ -219,7 +216,6 @@ def test_bench_without_signoff_fails(module):
     assert done.stdout == ""
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 @pytest.mark.parametrize("module", ["padtick.trim", "padtick.drift"])
 def test_bench_with_missing_cells_fails(module):
     # a netlist without the leaf cells makes ngspice stop at once
