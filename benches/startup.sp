@@ -16,9 +16,18 @@ cload out 0 30f
 
 .option method=gear reltol=1e-4
 
+* The first edge comes near 100 us at every corner, so 400 us are run first. Only when OUT has
+* not swung rail to rail after the ramp is the whole 1.2 ms run again from zero.
 .control
 save v(out) v(vdd) v(xdut.iosc)
-tran 50n 1.2m
+tran 100n 400u
+let late = time gt 110u
+let final = v(vdd)[length(v(vdd)) - 1]
+let high = vecmax(v(out) * late)
+let low = vecmin(v(out) + 10 * (1 - late))
+if (high lt 0.9 * final) or (low gt 0.1 * final)
+  tran 100n 1.2m
+end
 write startup.raw v(out) v(vdd) v(xdut.iosc)
 .endc
 
