@@ -20,6 +20,9 @@ rtrim0 0 trim0 1k
 
 xcore vdd 0 trim4 trim3 trim2 trim1 trim0 iosc ptk_core
 
+* PB near its live level, so that the op lands in the live state and not at zero current
+.nodeset v(xcore.pb)={vdd - 0.25}
+
 * ring reference diode, 3 by 3 units of 2/10 diode-connected
 vsense iosc diode 0
 xd11 diode diode d1a 0 sg13_lv_nmos w=2u l=10u
@@ -41,16 +44,22 @@ set live = $&live
 save vsense#branch
 tran 1u 1000u 0 0.5u uic
 
-* last point outside 10% of the live current, then interpolate into the band
+* last point outside 10% of the live current, then interpolate into the band. A record that
+* is inside the band throughout means a dead reference, so nothing is printed.
 let error = abs(vsense#branch / $live - 1)
 let k = length(error) - 1
 if error[k] < 0.1
-  while error[k] < 0.1
+  while k > 0
+    if error[k - 1] >= 0.1
+      break
+    end
     let k = k - 1
   end
-  let fraction = (error[k] - 0.1) / (error[k] - error[k + 1])
-  let start = 1e6 * (time[k] + fraction * (time[k + 1] - time[k]))
-  echo start_us = $&start
+  if k > 0
+    let fraction = (error[k - 1] - 0.1) / (error[k - 1] - error[k])
+    let start = 1e6 * (time[k - 1] + fraction * (time[k] - time[k - 1]))
+    echo start_us = $&start
+  end
 end
 .endc
 .end

@@ -26,11 +26,11 @@ cload out 0 30f
 .option method=gear reltol=1e-4
 
 * The first cycle after the kick already matches later ones within 0.001%, so measure.py skips
-* one and reads four. 300 us holds six periods at 22 kHz, below the slowest corner.
+* one and reads three. 260 us hold five periods at 19 kHz, below the slowest corner.
 * A 100 ns step ceiling moves the frequency by 0.06% from 50 ns at tt.
 .control
 save v(out) v(vdd) i(vsup)
-tran 100n 300u
+tran 100n 260u
 write osc.raw v(out) v(vdd) i(vsup)
 .endc
 

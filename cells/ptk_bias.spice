@@ -21,23 +21,73 @@ xmp1_14 PB PB VDD VDD sg13_lv_pmos w=2u l=10u
 xmp1_15 PB PB VDD VDD sg13_lv_pmos w=2u l=10u
 xmp1_16 PB PB VDD VDD sg13_lv_pmos w=2u l=10u
 
-* MP2 is four units wide per instance. Its n-well is on VDD, so the stack sees Vt ln(K).
-xmp2_1 NG PB S VDD sg13_lv_pmos w=8u l=10u
-xmp2_2 NG PB S VDD sg13_lv_pmos w=8u l=10u
-xmp2_3 NG PB S VDD sg13_lv_pmos w=8u l=10u
-xmp2_4 NG PB S VDD sg13_lv_pmos w=8u l=10u
-xmp2_5 NG PB S VDD sg13_lv_pmos w=8u l=10u
-xmp2_6 NG PB S VDD sg13_lv_pmos w=8u l=10u
-xmp2_7 NG PB S VDD sg13_lv_pmos w=8u l=10u
-xmp2_8 NG PB S VDD sg13_lv_pmos w=8u l=10u
-xmp2_9 NG PB S VDD sg13_lv_pmos w=8u l=10u
-xmp2_10 NG PB S VDD sg13_lv_pmos w=8u l=10u
-xmp2_11 NG PB S VDD sg13_lv_pmos w=8u l=10u
-xmp2_12 NG PB S VDD sg13_lv_pmos w=8u l=10u
-xmp2_13 NG PB S VDD sg13_lv_pmos w=8u l=10u
-xmp2_14 NG PB S VDD sg13_lv_pmos w=8u l=10u
-xmp2_15 NG PB S VDD sg13_lv_pmos w=8u l=10u
-xmp2_16 NG PB S VDD sg13_lv_pmos w=8u l=10u
+* MP2 is 64 units, as drawn in the common-centroid array. Its n-well is on VDD, so the stack
+* sees Vt ln(K). The kit's threshold depends on width, so 8 um devices ran IOSC 10% below the
+* drawn units.
+xmp2_1 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_2 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_3 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_4 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_5 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_6 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_7 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_8 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_9 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_10 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_11 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_12 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_13 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_14 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_15 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_16 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_17 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_18 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_19 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_20 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_21 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_22 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_23 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_24 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_25 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_26 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_27 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_28 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_29 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_30 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_31 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_32 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_33 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_34 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_35 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_36 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_37 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_38 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_39 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_40 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_41 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_42 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_43 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_44 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_45 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_46 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_47 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_48 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_49 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_50 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_51 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_52 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_53 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_54 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_55 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_56 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_57 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_58 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_59 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_60 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_61 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_62 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_63 NG PB S VDD sg13_lv_pmos w=2u l=10u
+xmp2_64 NG PB S VDD sg13_lv_pmos w=2u l=10u
 
 * stack, rail segment next to VDD
 * GA sits one long NMOS diode above VSS, so this drive follows VDD and sets the supply slope.
@@ -62,12 +112,21 @@ xmsb4 S GB msb_3 VDD sg13_lv_pmos w=0.15u l=2.49u
 * Long and narrow, so NG sits near 0.3 V and stays above 0.25 V at ff_hot. The gate area on NG
 * sets the loop's slow pole. A mirror of twice this area missed the 200 us settling target
 * at ss_cold.
-xmn2 NG NG VSS VSS sg13_lv_nmos w=0.7u l=108u
-xmn1 PB NG VSS VSS sg13_lv_nmos w=0.7u l=108u
+* Each side is two parallel halves, so that the layout can interleave them about MNB.
+xmn2a NG NG VSS VSS sg13_lv_nmos w=0.35u l=108u
+xmn2b NG NG VSS VSS sg13_lv_nmos w=0.35u l=108u
+xmn1a PB NG VSS VSS sg13_lv_nmos w=0.35u l=108u
+xmn1b PB NG VSS VSS sg13_lv_nmos w=0.35u l=108u
 
 * rail segment gate, half the loop current
-xmpa_1 GA PB VDD VDD sg13_lv_pmos w=8u l=10u
-xmpa_2 GA PB VDD VDD sg13_lv_pmos w=8u l=10u
+xmpa_1 GA PB VDD VDD sg13_lv_pmos w=2u l=10u
+xmpa_2 GA PB VDD VDD sg13_lv_pmos w=2u l=10u
+xmpa_3 GA PB VDD VDD sg13_lv_pmos w=2u l=10u
+xmpa_4 GA PB VDD VDD sg13_lv_pmos w=2u l=10u
+xmpa_5 GA PB VDD VDD sg13_lv_pmos w=2u l=10u
+xmpa_6 GA PB VDD VDD sg13_lv_pmos w=2u l=10u
+xmpa_7 GA PB VDD VDD sg13_lv_pmos w=2u l=10u
+xmpa_8 GA PB VDD VDD sg13_lv_pmos w=2u l=10u
 xmda GA GA VSS VSS sg13_lv_nmos w=0.15u l=130u
 
 * derived segment gate, half the loop current
@@ -80,7 +139,10 @@ xmdb GB GB VDD VDD sg13_lv_pmos w=0.2u l=230u
 * and MPX pulls X to VDD. MS then sits at zero VSG. A short MS fires early in the ramp, so the
 * loop overshoots less and settles sooner than with a weak, late kick.
 xms NG X VDD VDD sg13_lv_pmos w=0.15u l=5u
-xmpx X PB VDD VDD sg13_lv_pmos w=8u l=10u
+xmpx_1 X PB VDD VDD sg13_lv_pmos w=2u l=10u
+xmpx_2 X PB VDD VDD sg13_lv_pmos w=2u l=10u
+xmpx_3 X PB VDD VDD sg13_lv_pmos w=2u l=10u
+xmpx_4 X PB VDD VDD sg13_lv_pmos w=2u l=10u
 xcx X VSS cap_cmim w=10u l=10u
 
 .ends ptk_bias

@@ -68,8 +68,9 @@ reading of the plan added the cases at the end of the table.
      - medium
      - IOSC is judged against an operating point taken with PB set near its live level, and
        no value is printed when it never gets there.
-     - bias_start (core_start). The planted start-up fault is not built yet and stands in
-       signoff/pending.
+     - bias_start (core_start), and the core's own row in ``signoff/ptk_core.toml`` on the
+       extracted core. Its planted fault (fault_startup, the start-up hold capacitor returned
+       to VDD) leaves the core dead, and core_start prints no figure at tt and ss_cold.
    * - 9
      - A symmetric starved buffer stage has no threshold, so the restoring stage sees a 1 us
        edge, crowbar current exceeds the budget and duty shifts by 2 to 5%.
@@ -80,8 +81,9 @@ reading of the plan added the cases at the end of the table.
      - Matched devices at minimum width carry the kit's 4 nm width sigma, and the stack's own
        width term was missing from the mismatch split.
      - medium
-     - Width sigma in the split. The pair and trim units (2 um), the NMOS mirror (0.7 um) and
-       the ring's units (2 um) are wider than the minimum. The triode stack is not: both segments stay at
+     - Width sigma in the split. The pair and trim units (2 um), the NMOS mirror (two parallel
+       halves of 0.35 um a side, interleaved in the layout) and the ring's units (2 um) are
+       wider than the minimum. The triode stack is not: both segments stay at
        0.15 um to hold their gate current under 0.5% of the branch (finding 3), and each is
        split into two and four series devices so that their width sigma averages.
        ``design/bias_checks.py`` gives the stack 0.85% and 0.96% of IOSC's spread.

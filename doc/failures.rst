@@ -118,3 +118,53 @@ Trim span short at ss
    at 34.16 kHz at tt, inside function_tt's 34.41 kHz, and code 31 at ss 9.47% above target
    (sign-off run on commit f22a3ad).
    The ff end keeps 21.7% below target at code 0.
+
+Core layout
+-----------
+
+Unit drain left open by its own track
+   The first array wired each column track from the first via it met. For one MP1 unit that
+   was the gate pad, 0.6 um above the unit's drain strap, so LVS found one PMOS more on PB than
+   the schematic has, with a floating drain. Each track now spans every via on it and its bus.
+
+Implants of narrow PMOS devices too close
+   The kit's PCell draws pSD 0.18 um around each device, so holds at 3.2 um pitch left gaps of
+   0.1 um, under pSD.b (0.31 um). One pSD rectangle now covers each row of PMOS devices outside
+   the array.
+
+Gate pads over the mirror's drain straps
+   On the 0.35 um mirror devices the gate contacts first sat 0.14 um beyond the channel, which
+   put the M1 pads 0.16 um from the drain straps beside them (M1.b) and their vias 0.2 um from
+   the straps' vias (V1.b). Every gate tab that has a strap or a long pad beside it now reaches
+   0.25 um past the source and drain metal.
+
+Small metal on narrow devices
+   Via1 landings of 0.32 by 0.26 um on the 0.16 um source and drain strips were under M1.d
+   (0.09 um2), and a column track whose only via sat next to its bus was under M2.d
+   (0.144 um2). The landings are 0.36 um wide and every M2 wire is at least 0.8 um long.
+
+IOSC moved with the unit geometry
+   At 27 C, 1.2 V and code 16 the extracted core gave IOSC 62.5 nA, against 57.2 nA for the
+   schematic with the mirror halves and 60.1 nA before the halves. The kit's threshold depends
+   on width, so four 2 um units do not carry what one 8 um device does, and halving the
+   mirror's width alone lowered IOSC by 4.8%. MP2, MPA and MPX are now written as 2 um units in
+   the schematic as well, which brings it within 0.2% of the extracted core at DC. On the
+   extracted core code 16 then ran at 35.54 kHz at tt, above function_tt's 34.41 kHz. The
+   ring's timing capacitors went from 8.45 to 8.70 um a side, which gives 33.90 kHz at tt and a
+   trim span of 10.56% at ss_cold on the extracted core (signoff sim of the osc and trim
+   benches on the uncommitted tree that became the sign-off commit).
+
+Start-up testbench hung on a dead reference
+   With the start-up hold capacitor tied to VDD the operating point of core_start landed in the
+   zero-current state, so the whole record lay within 10% of it and the search for the last
+   point outside the band walked past the start of the record and never ended. The search now
+   stops at the first point and prints nothing in that case, and PB is set near its live level
+   by a nodeset, so the operating point is the live one.
+
+A start-up fault that held the loop dead stalled the simulator
+   A start-up device wired to PB instead of NG holds the loop dead at every corner, but at tt
+   and ss the dead core took time steps down to 10 ps and one 1 ms transient ran past ten
+   minutes. A fault that only shows as a time-out proves nothing, so the planted start-up fault
+   returns the hold capacitor to VDD instead. That core stays dead at tt and ss_cold, and at
+   ff_hot its own leakage starts the loop after 320 to 930 us, so only the tt and ss_cold runs
+   of core_start catch it.

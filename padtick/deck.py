@@ -13,9 +13,10 @@ TARGET_HZ = 32768.0
 BASE_UNITS = 28
 TOP = spice.ROOT / "cells/padtick.spice"
 
-# As in the osc bench: from the live operating point, one cycle skipped and four measured
+# As in the osc bench: from the live operating point, one cycle skipped and three measured
 SKIP = 1
-RECORD_CYCLES = 6.5
+CYCLES = 3
+RECORD_CYCLES = 5.5
 
 # The print step also bounds the time step. 100 ns holds the frequency within 0.06% of 50 ns.
 STEP = 100e-9
@@ -177,7 +178,7 @@ class Bench:
             text = oscillator(header, self.netlist, code, stop_time(expected_hz), self.top)
             spice.run(text, folder, "osc")
             try:
-                figures = measure.measure_file(folder / "osc.raw", skip=SKIP)
+                figures = measure.measure_file(folder / "osc.raw", skip=SKIP, cycles=CYCLES)
                 break
             except measure.EdgeCountError as error:
                 if attempt:

@@ -13,7 +13,7 @@ def main():
     body = body.replace(".include ../cells/", f".include {spice.ROOT}/cells/")
     spice.run(f"{title}\n{spice.corner_header('tt')}{body}", FOLDER, "osc")
     record = measure.read_transient(FOLDER / "osc.raw")
-    figures = measure.measure(record, skip=1)
+    figures = measure.measure(record, skip=1, cycles=3)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

@@ -167,7 +167,7 @@ def test_deck_text():
                  "save v(out) v(vdd) i(vsup)", "write osc.raw v(out) v(vdd) i(vsup)"]:
         assert line in text.splitlines()
     stop = float(next(line for line in text.splitlines() if line.startswith("tran ")).split()[2])
-    assert stop == pytest.approx(6.5 / 32768, rel=1e-3)
+    assert stop == pytest.approx(5.5 / 32768, rel=1e-3)
 
 
 def test_header_conditions():
