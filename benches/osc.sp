@@ -19,9 +19,12 @@ xdut vdd 0 trim4 trim3 trim2 trim1 trim0 out padtick
 cload out 0 30f
 
 * The run starts from the operating point with the bias live, so no settling is simulated.
-* The ring would sit at its balance point there, so one stage output starts at ground. A bias
-* found dead gives no edges and the measure fails. Start-up from a ramp is the startup bench's.
-.ic v(xdut.xring.n3)=0
+* The ring would sit at its balance point there, so its stages start at alternate rails with
+* one edge at OSC. A single kicked node let some corners start with three edges, which merge
+* only over several cycles. A bias found dead gives no edges and the measure fails. Start-up
+* from a ramp is the startup bench's.
+.ic v(xdut.osc)=0 v(xdut.xring.n1)={vdd} v(xdut.xring.n2)=0 v(xdut.xring.n3)={vdd}
++ v(xdut.xring.n4)=0 v(xdut.xring.n5)={vdd} v(xdut.xring.n6)=0
 
 .option method=gear reltol=1e-4
 

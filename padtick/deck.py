@@ -111,8 +111,9 @@ xdut vdd 0 trim4 trim3 trim2 trim1 trim0 out padtick
 * counter input
 cload out 0 30f
 
-* ring kicked from the live operating point, as in the osc bench
-.ic v(xdut.xring.n3)=0
+* ring started from alternate rails with one edge, as in the osc bench
+.ic v(xdut.osc)=0 v(xdut.xring.n1)={{vdd}} v(xdut.xring.n2)=0 v(xdut.xring.n3)={{vdd}}
++ v(xdut.xring.n4)=0 v(xdut.xring.n5)={{vdd}} v(xdut.xring.n6)=0
 
 .option method=gear reltol=1e-4
 

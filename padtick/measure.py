@@ -200,6 +200,10 @@ def mean(time, values):
 
 # figures
 
+# cycles of one record agree within this share of their mean period
+SETTLED = 0.01
+
+
 def measure(vectors, skip=3, cycles=4, fraction=0.5, vdd=None,
             signal="v(out)", supply="v(vdd)", current="i(vsup)"):
     """freq_hz, duty_pct, swing_pct and iavg_na over cycles skip+1 to skip+cycles of the record."""
@@ -223,6 +227,13 @@ def measure(vectors, skip=3, cycles=4, fraction=0.5, vdd=None,
     edges = rising[skip:needed]
     start, stop = edges[0], edges[-1]
     period = (stop - start) / cycles
+
+    # A ring that started with more than one edge runs fast at first and slows as the edges
+    # merge, so a record whose cycles differ is refused rather than read.
+    periods = np.diff(edges)
+    if (periods.max() - periods.min()) > SETTLED * period:
+        raise MeasureError(f"cycle periods run from {periods.min():.6g} to {periods.max():.6g} s, "
+                           f"so the oscillator has not settled")
 
     highs = []
     for begin, end in zip(edges[:-1], edges[1:]):

@@ -158,3 +158,33 @@ write pulse.raw v(out) v(vdd) i(vsup)
     assert result["iavg_na"] == pytest.approx(1.2 / (1e6 + 10) * 1e9, rel=1e-6)
 
 
+
+
+# a ring still settling
+
+def edges_record(rising, duty=0.5, edge=50e-9, vdd=1.2):
+    """OUT high from each rising edge for duty of the cycle that follows it."""
+    corners, levels = [], []
+    for begin, end in zip(rising[:-1], rising[1:]):
+        fall = begin + duty * (end - begin)
+        corners += [begin - edge / 2, begin + edge / 2, fall - edge / 2, fall + edge / 2]
+        levels += [0.0, vdd, vdd, 0.0]
+    time = np.linspace(0, rising[-1] + 5e-6, 20001)
+    time = np.union1d(time, corners)
+    return {"time": time, "v(out)": np.interp(time, corners, levels), "v(vdd)": np.full_like(time, vdd),
+            "i(vsup)": np.full_like(time, -300e-9)}
+
+
+def test_settling_ring_is_refused():
+    # periods of 15, 24 and 29 us, as a ring that started with three edges gives
+    rising = np.cumsum([2e-6, 5e-6, 15e-6, 24e-6, 29e-6, 29.3e-6])
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.measure(edges_record(rising), skip=1, cycles=3)
+
+
+def test_settled_ring_is_read():
+    # periods within 0.4% of each other are one steady oscillation
+    rising = np.cumsum([2e-6, 30e-6, 30e-6, 30.1e-6, 30e-6, 30e-6])
+    result = measure.measure(edges_record(rising), skip=1, cycles=3)
+    assert result["freq_hz"] == pytest.approx(3 / 90.1e-6, rel=1e-6)
+    assert result["duty_pct"] == pytest.approx(50.0, abs=0.1)
