@@ -22,7 +22,9 @@ cload out 0 30f
 * The ring would sit at its balance point there, so its stages start at alternate rails with
 * one edge at OSC. A single kicked node let some corners start with three edges, which merge
 * only over several cycles. A bias found dead gives no edges and the measure fails. Start-up
-* from a ramp is the startup bench's.
+* from a ramp is the startup bench's. PB is set near its live level, because without it the
+* operating point failed at ss, 27 C, 1.14 V and the run started far from it.
+.nodeset v(xdut.xcore.pb)={vdd - 0.25}
 .ic v(xdut.osc)=0 v(xdut.xring.n1)={vdd} v(xdut.xring.n2)=0 v(xdut.xring.n3)={vdd}
 + v(xdut.xring.n4)=0 v(xdut.xring.n5)={vdd} v(xdut.xring.n6)=0
 

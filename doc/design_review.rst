@@ -82,7 +82,7 @@ reading of the plan added the cases at the end of the table.
        width term was missing from the mismatch split.
      - medium
      - Width sigma in the split. The pair and trim units (2 um), the NMOS mirror (two parallel
-       halves of 0.35 um a side, interleaved in the layout) and the ring's units (2 um) are
+       halves of 1.4/216 a side, interleaved in the layout) and the ring's units (2 um) are
        wider than the minimum. The triode stack is not: both segments stay at
        0.15 um to hold their gate current under 0.5% of the branch (finding 3), and each is
        split into two and four series devices so that their width sigma averages.

@@ -148,11 +148,31 @@ IOSC moved with the unit geometry
    schematic with the mirror halves and 60.1 nA before the halves. The kit's threshold depends
    on width, so four 2 um units do not carry what one 8 um device does, and halving the
    mirror's width alone lowered IOSC by 4.8%. MP2, MPA and MPX are now written as 2 um units in
-   the schematic as well, which brings it within 0.2% of the extracted core at DC. On the
-   extracted core code 16 then ran at 35.54 kHz at tt, above function_tt's 34.41 kHz. The
-   ring's timing capacitors went from 8.45 to 8.70 um a side, which gives 33.90 kHz at tt and a
-   trim span of 10.56% at ss_cold on the extracted core (signoff sim of the osc and trim
-   benches on the uncommitted tree that became the sign-off commit).
+   the schematic as well, which brings it within 0.2% of the extracted core at DC.
+
+Mirror halves too narrow for the mismatch budget
+   The first mirror halves were 0.35/108, half the width of the single devices before them.
+   With 30 samples on the extracted core sigma_untrimmed came to 3.007% against 3% (signoff sim
+   of the osc bench at tt). Over 200 operating-point samples of the core IOSC spread 2.95%, and
+   the single 0.7/108 devices of the first cut gave 2.77% there, so the 2.41% of 20 samples in
+   the first sizing summary was a lucky draw. Halves of 1.4/216 keep the mirror's W/L, cut its
+   width sigma to a quarter and its threshold sigma by the square root of eight, and with MNB
+   drawn as a fifth half IOSC spreads 2.00% over the same 200 samples. NG now carries 1500 um2 of gate, so core_start settles about 220 us after
+   the ramp starts instead of about 100 us. IOSC rose 4%, and the ring's timing capacitors went
+   from 8.45 to 8.92 um a side to hold code 16 inside function_tt.
+
+Ring started with three edges
+   The first live start kicked one ring node and left the others at their balance point. At ss,
+   27 C, 1.26 V the ring then started with three edges that merged over five cycles, and the
+   drift bench read 66.2 kHz for 33.5 kHz. Every stage now starts at a rail with one edge at
+   OSC, and measure.py refuses a record whose cycles differ by more than 1%.
+
+Operating point failed at ss, 27 C, 1.14 V
+   With the larger mirror, gmin and source stepping both failed there at code 25, ngspice went
+   on from a transient operating point, and the oscillator was still slowing down through the
+   record, which measure.py refused. A nodeset puts PB near its live level (VDD - 0.25 V) in
+   the osc bench and the command benches, as core_start already did, and the same run then
+   reads 31.30 kHz.
 
 Start-up testbench hung on a dead reference
    With the start-up hold capacitor tied to VDD the operating point of core_start landed in the

@@ -11,7 +11,7 @@ DEVICES = {
     "start": ("pmos", "0.15u", "5u"),
     "hold": ("pmos", "0.15u", "2u"),
     "diode_b": ("pmos", "0.2u", "230u"),
-    "mirror": ("nmos", "0.35u", "108u"),
+    "mirror": ("nmos", "1.4u", "216u"),
     "diode_a": ("nmos", "0.15u", "130u"),
     "switch": ("nmos", "0.15u", "0.5u"),
     "cap": ("cmim", "10u", "10u"),
@@ -46,11 +46,13 @@ UPPER_Y = ARRAY_TIE + 0.7
 NWELL_TOP = UPPER_Y + 1.0
 HOLD_X0, HOLD_PITCH = 233.0, 3.2
 LOWER_TIE = NWELL_TOP + 0.8
-MIRROR_Y, MIRROR_PITCH = LOWER_TIE + 1.0, 1.3
-MIRROR_WIRES = {"PB": 106.8, "NG": 107.4, "GB": 108.0}
+MIRROR_Y, MIRROR_PITCH = LOWER_TIE + 1.0, 2.4
+MIRROR_WIRES = {"PB": 214.8, "NG": 215.4, "GB": 216.0}
 TOP_TIE = MIRROR_Y + 7 * MIRROR_PITCH
-DIODE_A_X, SWITCH_Y = 114.0, MIRROR_Y + 2.0
-RING = (-1.7, -2.4, 251.1, TOP_TIE + 1.7)
+DIODE_A_X, DIODE_A_Y = 114.0, TOP_TIE + 0.8
+LAST_TIE = DIODE_A_Y + 1.4
+SWITCH_Y = MIRROR_Y + 2.0
+RING = (-1.7, -2.4, 251.1, LAST_TIE + 1.7)
 NWELL_BOX = (-0.8, -1.5, 250.2, NWELL_TOP)
 
 
@@ -377,11 +379,11 @@ class Core:
         self.drop("NG", MIRROR_WIRES["NG"], *(straps["NG"] + pads))
         self.drop("GB", MIRROR_WIRES["GB"], self.diode_gate, *straps["GB"])
 
-        diode = self.place("diode_a", DIODE_A_X, MIRROR_Y)
+        diode = self.place("diode_a", DIODE_A_X, DIODE_A_Y)
         pad = self.gate(diode, clear=True)
         self.rect(M1, diode["source"] - 0.08, pad - 0.13, diode["gate"][1] - 0.1, pad + 0.13)
         self.rect(M1, diode["source"] - 0.08, diode["strip"][0], diode["source"] + 0.08, pad)
-        self.rect(M1, diode["drain"] - 0.08, LOWER_TIE, diode["drain"] + 0.08, diode["strip"][1])
+        self.rect(M1, diode["drain"] - 0.08, TOP_TIE, diode["drain"] + 0.08, diode["strip"][1])
         self.drop("GA", DIODE_A_X + 4.0, pad)
 
     def trim_switches(self):
@@ -417,7 +419,7 @@ class Core:
         self.tie(x1 - 0.6, y0 + 0.6, x1, y1 - 0.6, True)
         self.rect(M1, x0 + 0.15, y0 + 0.15, x0 + 0.45, y1 - 0.15)
         self.rect(M1, x1 - 0.45, y0 + 0.15, x1 - 0.15, y1 - 0.15)
-        for tie in (LOWER_TIE, TOP_TIE):
+        for tie in (LOWER_TIE, TOP_TIE, LAST_TIE):
             self.tie(x0 + 0.6, tie - 0.3, x1 - 0.6, tie + 0.3, True)
             self.rect(M1, x0 + 0.15, tie - 0.15, x1 - 0.15, tie + 0.15)
         self.label(M1, x0 + 0.3, (y0 + y1) / 2, "VSS")

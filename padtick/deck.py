@@ -111,7 +111,8 @@ xdut vdd 0 trim4 trim3 trim2 trim1 trim0 out padtick
 * counter input
 cload out 0 30f
 
-* ring started from alternate rails with one edge, as in the osc bench
+* bias near its live level, ring started from alternate rails with one edge, as in the osc bench
+.nodeset v(xdut.xcore.pb)={{vdd - 0.25}}
 .ic v(xdut.osc)=0 v(xdut.xring.n1)={{vdd}} v(xdut.xring.n2)=0 v(xdut.xring.n3)={{vdd}}
 + v(xdut.xring.n4)=0 v(xdut.xring.n5)={{vdd}} v(xdut.xring.n6)=0
 
