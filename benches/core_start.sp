@@ -1,8 +1,9 @@
 * Core start-up: IOSC after a 100 us supply ramp, mid code, into the ring's reference diode
 .include ../cells/ptk_core.spice
 
-* A 0.5 us step limit and the 10 pF decoupling below: without them the kit's MOS models
-* stopped now and then on a time step too small in the first microsecond of the ramp.
+* A 0.5 us step limit, a 0.1 us print step and the 10 pF decoupling below: without them the
+* kit's MOS models stopped now and then on a time step too small in the first microsecond of
+* the ramp. A 1 us print step stopped at the first time point at ff, 70 C, 1.14 V.
 .option reltol=1e-4
 
 * supply, ramped through the rail resistance and its decoupling
@@ -42,7 +43,7 @@ set live = $&live
 
 * ramp from zero
 save vsense#branch
-tran 1u 1000u 0 0.5u uic
+tran 0.1u 1000u 0 0.5u uic
 
 * last point outside 10% of the live current, then interpolate into the band. A record that
 * is inside the band throughout means a dead reference, so nothing is printed.

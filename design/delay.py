@@ -75,6 +75,9 @@ def simulate(deck, name, keys):
             found = spice.values(spice.run(deck, BUILD / name, name))
             break
         except spice.SimulationError as error:
+            # a record too short for its measures is answered by a longer run, not an error
+            if re.search(r"^Error: measure", (BUILD / name / f"{name}.log").read_text(), re.M):
+                return None
             if "Timestep too small" not in str(error) or step == STEP_CEILINGS[-1]:
                 raise
     found["step"] = step or 0

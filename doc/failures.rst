@@ -188,3 +188,13 @@ A start-up fault that held the loop dead stalled the simulator
    returns the hold capacitor to VDD instead. That core stays dead at tt and ss_cold, and at
    ff_hot its own leakage starts the loop after 320 to 930 us, so only the tt and ss_cold runs
    of core_start catch it.
+
+Crossings
+---------
+
+Start-up stopped at its first time point at ff, 70 C, 1.14 V
+   With the larger mirror, core_start stopped there on the schematic with a time step too small
+   at the first time point, trouble with node vdd (``make crossings`` on commit 8b59afc). A print
+   step of 0.1 us in place of 1 us lets ngspice take a smaller first step, and the same point
+   then starts at 224 us. The point is the ff_hot corner at its low supply, so bias_start and
+   the core's own row already run it on the extracted core at every sign-off.
