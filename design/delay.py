@@ -75,11 +75,12 @@ def simulate(deck, name, keys):
             found = spice.values(spice.run(deck, BUILD / name, name))
             break
         except spice.SimulationError as error:
+            if "Timestep too small" in str(error) and step != STEP_CEILINGS[-1]:
+                continue
             # a record too short for its measures is answered by a longer run, not an error
             if re.search(r"^Error: measure", (BUILD / name / f"{name}.log").read_text(), re.M):
                 return None
-            if "Timestep too small" not in str(error) or step == STEP_CEILINGS[-1]:
-                raise
+            raise
     found["step"] = step or 0
     return found if all(key in found for key in keys) else None
 
@@ -231,6 +232,8 @@ def candidate(stages, ratio):
     for temp, vdd in [(27, 1.2), (0, 1.2), (70, 1.2), (27, 1.14), (27, 1.26)]:
         name = f"candidate_{stages}_{ratio}_{temp}_{vdd}"
         found = simulate(candidate_deck(stages, ratio, temp, vdd), name, ["stop", "down5", "stage_na"])
+        if found is None:
+            raise spice.SimulationError(f"{name}: too few edges in 500 us")
         frequency, duty = edge_figures(found, 6)
         rows[temp, vdd] = (frequency, duty, found["stage_na"])
     nominal = rows[27, 1.2][0]
