@@ -22,9 +22,10 @@ cload out 0 30f
 * The ring would sit at its balance point there, so its stages start at alternate rails with
 * one edge at OSC. A single kicked node let some corners start with three edges, which merge
 * only over several cycles. A bias found dead gives no edges and the measure fails. Start-up
-* from a ramp is the startup bench's. PB is set near its live level, because without it the
-* operating point failed at ss, 27 C, 1.14 V and the run started far from it.
-.nodeset v(xdut.xcore.pb)={vdd - 0.25}
+* from a ramp is the startup bench's. PB, IOSC and the ring's bias lines are set near their
+* live levels, because the operating point with the ring held at its rails failed now and then
+* without them (at ss, 0 C, 1.2 V on the extracted core with PB alone).
+.nodeset v(xdut.xcore.pb)={vdd - 0.3} v(xdut.iosc)=0.2 v(xdut.vbn)=0.2 v(xdut.vbp)={vdd - 0.45}
 .ic v(xdut.osc)=0 v(xdut.xring.n1)={vdd} v(xdut.xring.n2)=0 v(xdut.xring.n3)={vdd}
 + v(xdut.xring.n4)=0 v(xdut.xring.n5)={vdd} v(xdut.xring.n6)=0
 

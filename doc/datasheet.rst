@@ -23,16 +23,19 @@ degeneration is a stack of minimum-width PMOS devices in triode, in two segments
   VDD and carries half the loop current. Its drive has no supply slope, and its temperature slope
   is set by the diode's length.
 
-The loop carries about 22 nA a branch. A capacitor-held start-up device injects into the NMOS
-mirror's diode node during the supply ramp and is turned off by a copy of the loop current.
+The loop carries about 23 nA a branch. Its NMOS mirror is built from long devices (two
+parallel halves of 1.4/216 a side, with the derived segment's copy as a fifth half), because the
+mirror's mismatch moves IOSC more than any other group. A capacitor-held start-up device injects
+into the mirror's diode node during the supply ramp and is turned off by a copy of the loop
+current.
 
 The trim mirror copies the pair's reference unit: 28 base units are always on, and branches of 1,
-2, 4, 8 and 16 units join IOSC through NMOS switches driven by TRIM0 to TRIM4. IOSC is 60 nA at
-code 16 at tt. Code 0 gives 28/44 of that and code 31 gives 59/44.
+2, 4, 8 and 16 units join IOSC through NMOS switches driven by TRIM0 to TRIM4. IOSC is 65 nA
+at code 16 at tt. Code 0 gives 28/44 of that and code 31 gives 59/44.
 
 The ring has seven stages. Each stage's pull-down is starved at IOSC and its pull-up at IOSC/2,
 from reference diodes built as 3 by 3 arrays of stage-size units, and each stage output carries a
-107 fF MIM capacitor. The buffer's first stage is starved 2 to 1 with a long deciding NMOS, so it
+120 fF MIM capacitor. The buffer's first stage is starved 2 to 1 with a long deciding NMOS, so it
 switches cleanly near the ring's own threshold, and a restoring stage and a driver follow.
 
 Pins

@@ -167,12 +167,16 @@ Ring started with three edges
    drift bench read 66.2 kHz for 33.5 kHz. Every stage now starts at a rail with one edge at
    OSC, and measure.py refuses a record whose cycles differ by more than 1%.
 
-Operating point failed at ss, 27 C, 1.14 V
-   With the larger mirror, gmin and source stepping both failed there at code 25, ngspice went
-   on from a transient operating point, and the oscillator was still slowing down through the
-   record, which measure.py refused. A nodeset puts PB near its live level (VDD - 0.25 V) in
-   the osc bench and the command benches, as core_start already did, and the same run then
-   reads 31.30 kHz.
+Operating point failed with the ring held at its rails
+   With the larger mirror, gmin and source stepping both failed at ss, 27 C, 1.14 V at code 25,
+   ngspice went on from a transient operating point, and the oscillator was still slowing down
+   through the record, which measure.py refused. A nodeset on PB alone (VDD - 0.25 V) mended
+   that point, but the next sign-off run failed the same way at ss, 0 C, 1.2 V on the extracted
+   core, where PB sits at VDD - 0.32 V. Operating points of 300 points (five corners, 0 to 70 C,
+   1.14 to 1.26 V, codes 0, 16, 25 and 31) on the extracted and on the schematic core, and of 30
+   mismatch samples at five codes, then converged with PB at VDD - 0.3 V and IOSC, VBN and VBP
+   set near their live levels as well. A failed source stepping now fails the command benches
+   outright.
 
 Start-up testbench hung on a dead reference
    With the start-up hold capacitor tied to VDD the operating point of core_start landed in the

@@ -112,7 +112,7 @@ xdut vdd 0 trim4 trim3 trim2 trim1 trim0 out padtick
 cload out 0 30f
 
 * bias near its live level, ring started from alternate rails with one edge, as in the osc bench
-.nodeset v(xdut.xcore.pb)={{vdd - 0.25}}
+.nodeset v(xdut.xcore.pb)={{vdd - 0.3}} v(xdut.iosc)=0.2 v(xdut.vbn)=0.2 v(xdut.vbp)={{vdd - 0.45}}
 .ic v(xdut.osc)=0 v(xdut.xring.n1)={{vdd}} v(xdut.xring.n2)=0 v(xdut.xring.n3)={{vdd}}
 + v(xdut.xring.n4)=0 v(xdut.xring.n5)={{vdd}} v(xdut.xring.n6)=0
 

@@ -23,7 +23,7 @@ def corners(path=LIMITS):
             for corner in table["corner"]}
 
 
-ERROR = re.compile(r"^\s*(error\b|fatal\b)|Timestep too small|simulation\(s\) aborted|"
+ERROR = re.compile(r"^\s*(error\b|fatal\b)|Timestep too small|simulation\(s\) aborted|source stepping failed|"
                    r"Unable to open input file|^Undefined parameter|Too (few|many) parameters", re.I | re.M)
 
 
