@@ -33,10 +33,11 @@ cload out 0 30f
 
 * The first cycle after the kick already matches later ones within 0.001%, so measure.py skips
 * one and reads three. 260 us hold five periods at 19 kHz, below the slowest corner.
-* A 100 ns step ceiling moves the frequency by 0.06% from 50 ns at tt.
+* With a 100 ns step ceiling a run now and then stopped on a time step too small at the supply
+* node, so this single-shot deck keeps 50 ns.
 .control
 save v(out) v(vdd) i(vsup)
-tran 100n 260u
+tran 50n 260u
 write osc.raw v(out) v(vdd) i(vsup)
 .endc
 

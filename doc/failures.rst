@@ -178,6 +178,15 @@ Operating point failed with the ring held at its rails
    set near their live levels as well. A failed source stepping now fails the command benches
    outright.
 
+Time step too small at 100 ns
+   The live start let the whole-oscillator runs go from a 50 ns to a 100 ns step ceiling, which
+   cut a run at tt from 31 s to 22 s. In the second sign-off run of the extracted core one drift
+   point (ff_hot, 45 C, 1.26 V, code 9) then stopped at 109 us on a time step too small at the
+   supply node, as the first cut had met at 100 ns and above. A 10 pF decoupling on the rail did
+   not help, and 50 ns ran the same deck through. The command benches keep 100 ns and take a
+   run that stops again at 50 ns and then 25 ns. The osc and startup decks run once, so they
+   keep 50 ns.
+
 Start-up testbench hung on a dead reference
    With the start-up hold capacitor tied to VDD the operating point of core_start landed in the
    zero-current state, so the whole record lay within 10% of it and the search for the last

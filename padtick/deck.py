@@ -18,8 +18,10 @@ SKIP = 1
 CYCLES = 3
 RECORD_CYCLES = 5.5
 
-# The print step also bounds the time step. 100 ns holds the frequency within 0.06% of 50 ns.
-STEP = 100e-9
+# The print step also bounds the time step. 100 ns holds the frequency within 0.06% of 50 ns,
+# but the kit's MOS models stop now and then on a time step too small at the supply node, and
+# such a run is taken again with the finer ceilings.
+STEPS = (100e-9, 50e-9, 25e-9)
 
 
 def nominal_frequency(code):
@@ -81,7 +83,7 @@ def leaf_netlist(path, leaves=("ptk_core", "ptk_ring", "ptk_buf")):
     return path
 
 
-def oscillator(header, netlist, code, stop, top=None):
+def oscillator(header, netlist, code, stop, top=None, step=STEPS[0]):
     """A whole deck for one run. With no netlist the top file is included with its leaves."""
     if not 0 <= code <= 31:
         raise ValueError(f"trim code {code} is outside 0 to 31")
@@ -121,7 +123,7 @@ cload out 0 30f
 .control
 set num_threads=1
 save v(out) v(vdd) i(vsup)
-tran {STEP:.3g} {stop:.4g}
+tran {step:.3g} {stop:.4g}
 write osc.raw v(out) v(vdd) i(vsup)
 .endc
 
@@ -172,13 +174,22 @@ class Bench:
         """Figures of one run at a code, temperature and supply.
 
         When the record holds too few cycles it is run once more, long enough for the period
-        that the first record showed.
+        that the first record showed. A run that stops on a time step too small is run again
+        with a finer step ceiling.
         """
         folder = self.folder / f"code{code}_{temp:g}C_{vdd:g}V"
         header = self.header_file(temp, vdd)
         for attempt in range(2):
-            text = oscillator(header, self.netlist, code, stop_time(expected_hz), self.top)
-            spice.run(text, folder, "osc")
+            for step in STEPS:
+                text = oscillator(header, self.netlist, code, stop_time(expected_hz), self.top, step)
+                try:
+                    spice.run(text, folder, "osc")
+                    break
+                except spice.SimulationError as error:
+                    if "Timestep too small" not in str(error) or step == STEPS[-1]:
+                        raise
+                    print(f"code {code} at {temp:g} C, {vdd:g} V: time step too small, "
+                          f"again at {step / 2 * 1e9:.0f} ns", file=sys.stderr)
             try:
                 figures = measure.measure_file(folder / "osc.raw", skip=SKIP, cycles=CYCLES)
                 break

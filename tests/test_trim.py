@@ -229,3 +229,36 @@ def test_bench_with_missing_cells_fails(module):
     assert done.returncode == 1
     assert "ngspice failed" in done.stderr
     assert done.stdout == ""
+
+
+# a run that stops on a time step too small
+
+def test_time_step_too_small_is_run_again_finer(tmp_path, monkeypatch):
+    steps = []
+
+    def run(text, folder, name):
+        step = float(next(line for line in text.splitlines() if line.startswith("tran ")).split()[1])
+        steps.append(step)
+        if len(steps) < 3:
+            raise spice.SimulationError("ngspice failed in osc.sp: Timestep too small")
+        return ""
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(deck.measure, "measure_file", lambda path, **options: {"freq_hz": 32768.0})
+    bench = deck.Bench(spice.header(), tmp_path / "cells.spice", tmp_path, 27.0, 1.2)
+    assert bench.simulate(16, 27.0, 1.2, 32768.0) == {"freq_hz": 32768.0}
+    assert steps == pytest.approx([100e-9, 50e-9, 25e-9])
+
+
+def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
+    calls = []
+
+    def run(text, folder, name):
+        calls.append(name)
+        raise spice.SimulationError("ngspice failed in osc.sp: Error")
+
+    monkeypatch.setattr(spice, "run", run)
+    bench = deck.Bench(spice.header(), tmp_path / "cells.spice", tmp_path, 27.0, 1.2)
+    with pytest.raises(spice.SimulationError):
+        bench.simulate(16, 27.0, 1.2, 32768.0)
+    assert len(calls) == 1
