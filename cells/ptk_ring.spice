@@ -23,7 +23,7 @@ xpw OUT IN pu VDD sg13_lv_pmos w=1u l=0.5u
 xnw OUT IN nd VSS sg13_lv_nmos w=1u l=1u
 
 * timing capacitor, 120 fF, top plate on the stage output
-* Sized so that code 16 runs about 3.8% above 32.768 kHz at tt, which leaves code 31 room to
+* Sized so that code 16 runs about 3.3% above 32.768 kHz at tt, which leaves code 31 room to
 * reach 9% above it at ss with wcs MIM and keeps code 16 inside function_tt.
 xc OUT VSS cap_cmim w=8.92u l=8.92u
 .ends ptk_ring_stage

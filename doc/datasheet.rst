@@ -2,13 +2,13 @@ Padtick datasheet
 =================
 
 Padtick is a 32.768 kHz timebase for the always-on domain of a sensor hub on IHP SG13G2. It runs
-from the always-on rail (1.14 to 1.26 V) on sg13_lv devices, draws about 260 nA with its output
+from the always-on rail (1.14 to 1.26 V) on sg13_lv devices, draws about 280 nA with its output
 driving the counter input, and is trimmed once at 27 C and 1.2 V by a 5-bit code on pins.
 
-Every measured figure under Results comes from the sign-off run named there, on the schematic
-netlists with the kit's estimated wire loads. The currents quoted in the text come from
-design/bias_checks.py and design/delay.py, and the areas from the netlists' device sizes. The core is not drawn yet, so no figure is from an
-extracted layout, and the model is not written yet.
+Every measured figure under Results comes from the sign-off run named there, on the extracted
+core with the ring and buffer as schematic netlists with the kit's estimated wire loads. The
+currents quoted in the text come from design/bias_checks.py and design/delay.py. The model is
+not written yet.
 
 How it works
 ------------
@@ -60,7 +60,12 @@ Pins
 Results
 -------
 
-The figures below come from ``signoff run -j 8 signoff/padtick.toml`` on commit f22a3ad, on this machine's 8 cores (SIGNOFF OPEN: every binding miss is a part not built yet, listed in signoff/pending). Every figure is from the schematic netlists, simulated as transistors with the kit's estimated wire loads. No core layout is drawn yet, so the rows that the specification judges extracted are still judged on the schematic, and the model rows have no figure yet.
+The figures below come from CI's ``make test`` (``signoff run -j 8`` on signoff/ptk_core.toml and
+signoff/padtick.toml) on commit 18abb07, on this machine's 8 cores. The drawn core signs off alone
+(SIGNOFF PASS) and the whole oscillator is SIGNOFF OPEN, with every binding miss a part not built
+yet, listed in signoff/pending. Every row below simulates the extracted core (capacitance only)
+with the ring and buffer as schematic. The model rows (trim_step, model_agreement) and the
+trim-search logic's rows have no figure yet.
 
 .. list-table::
    :header-rows: 1
@@ -72,91 +77,95 @@ The figures below come from ``signoff run -j 8 signoff/padtick.toml`` on commit 
      - From
    * - function_tt: frequency at code 16, tt
      - 31.13 to 34.41 kHz
-     - 34.156 kHz
+     - 33.853 kHz, 1.6% under the upper limit
      - tt
-     - schematic
+     - extracted core
    * - function_corners: output swing
      - at least 95%
      - 99.997%
      - ff_hot, 70 C, 1.14 V
-     - schematic
+     - extracted core
    * - trim_error: error at the best code, 27 C, 1.2 V
      - at most 2.5%
-     - 1.13%
+     - 1.24%
      - ff_hot
-     - schematic
+     - extracted core
    * - trim_error_mismatch: the same, worst of 30 samples
      - at most 2.5%
-     - 1.15%
-     - tt, sample 23
-     - schematic
+     - 1.20%
+     - tt, sample 14
+     - extracted core
    * - trim_span: reach of codes 0 and 31 beyond 32.768 kHz
      - at least 9%
-     - 9.47%
+     - 10.84%, 1.84 points over
      - ss_cold
-     - schematic
+     - extracted core
    * - drift: error over 0 to 70 C and 1.14 to 1.26 V after trim
      - at most 10%
-     - 7.47%
+     - 6.26%
      - ss_cold
-     - schematic
+     - extracted core
    * - drift_temp (stretch): error over 0 to 70 C at 1.2 V
      - at most 6%
-     - 5.97%
-     - sf
-     - schematic
+     - 2.80%
+     - ss_cold
+     - extracted core
    * - supply_sensitivity (stretch)
      - at most 40 %/V
-     - 48.5 %/V (missed)
+     - 60.4 %/V (missed), 2.3 to 23.4 %/V at the other corners
      - ss_cold
-     - schematic
+     - extracted core
    * - sigma_untrimmed: 1-sigma spread over mean, 30 samples
      - at most 3%
-     - 2.49%
+     - 2.64%
      - tt
-     - schematic
+     - extracted core
    * - supply_current at the trimmed code, 30 fF load
      - at most 500 nA
-     - 259 nA
+     - 281 nA
      - tt
-     - schematic
+     - extracted core
    * - duty cycle
      - 40 to 60%
-     - 48.8 to 51.3%
+     - 48.9 to 51.5%
      - ss_cold, 70 C, 1.14 V
-     - schematic
+     - extracted core
    * - startup: first full-swing edge after a 100 us ramp
      - at most 1000 us
-     - 101 us
-     - tt, 70 C, 1.14 V
-     - schematic
+     - 95 us
+     - ss_cold, 0 C, 1.14 V
+     - extracted core
    * - bias_start: core alone, IOSC within 10% of its live level
      - at most 1000 us
-     - 115 us
-     - ss_cold, 70 C, 1.14 V
-     - schematic
-   * - trim_step, model_agreement
-     - 5%, 1.5%
-     - not built
-     - 
-     - model
-   * - logic_bench, logic_reset, logic_slack_slow, logic_slack_fast, logic_routed
-     - 0
-     - not built
-     - 
-     - RTL and layout
+     - 264 us
+     - fs, 70 C, 1.14 V
+     - extracted core
 
-Area
-----
+The drawn core alone has no DRC error in the kit's KLayout deck, matches its schematic in LVS and
+starts (core_start) in 219 to 262 us at tt, ss_cold and ff_hot over 0 and 70 C and 1.14 and
+1.26 V.
 
-The layout is not drawn yet, so only the device areas are known. The core (bias and trim mirror)
-holds 3280 um2 of gate and a 100 um2 MIM capacitor. The ring holds 810 um2 of gate and 7 MIM
-capacitors of 71 um2, which the plan places over its devices, and the buffer 47 um2 of gate.
-With the usual spacing, wells and guard ring of a matched analog layout we expect the drawn core
-near 6000 um2 and the whole oscillator near 9000 um2. This is an estimate, not a measured area.
+Layout and area
+---------------
+
+The core is drawn by layout/ptk_core.py. Its PMOS units (the pair, the rail and start-up copies,
+the 28 base units and the five trim branches) form one array of 9 by 17 units of 2/10, each
+group placed by point symmetry about the centre, with the 1-unit branch at the centre and a ring
+of dummies around it. The NMOS mirror halves sit ABBA about MNB between dummies, the triode stack
+lies in one row and one orientation beside the array, and the start-up device and its capacitor
+stand at the edge. Substrate ties run between the NMOS rows and a tie ring closes the core.
+
+.. image:: ptk_core_layout.png
+   :width: 100%
+
+The drawn core measures 14699 um2 (ptk_core.area_um2 of the sign-off run above). The ring and
+buffer are not drawn. They hold 810 um2 and 47 um2 of gate, and the ring's seven MIM capacitors
+(80 um2 each) go over its devices, so we estimate them near 3000 um2 and the whole oscillator
+near 17700 um2. That is an estimate, not a measured area.
 
 Not yet covered
 ---------------
 
-The model, the period-jitter estimate, the drawn and extracted core, the trim-search logic and
-the planted faults are not built yet. They stand in signoff/pending, which CI prints.
+The model with its period-jitter estimate and its rows (trim_step, model_agreement), the
+trim-search logic with its bench, reset test and flow, and their planted faults are not built
+yet. They stand in signoff/pending, which CI prints, with the supply-sensitivity stretch miss.

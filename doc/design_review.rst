@@ -104,9 +104,10 @@ reading of the plan added the cases at the end of the table.
        ratio of the two segments then sets the supply slope.
      - ``design/stack.py`` (IOSC against temperature for three diode lengths, and both slopes
        at every process corner); drift, drift_temp and supply_sensitivity at every corner. The
-       sign-off run on commit f22a3ad gives drift of 7.47% at worst (ss_cold), so the case no
-       longer fails. The supply slope still spreads over the corners (supply_sensitivity 48.5
-       %/V at ss_cold against the stretch 40 %/V).
+       sign-off run on commit 18abb07 (extracted core) gives drift of 6.26% at worst (ss_cold),
+       so the case no longer fails. The supply slope still spreads over the corners
+       (supply_sensitivity 60.4 %/V at ss_cold against the stretch 40 %/V, 2.3 to 23.4 %/V
+       elsewhere).
 
 Two changes since the review touch the plan. The pair and the triode stack are PMOS, because an
 NMOS stack leaked through its gates even at low drive at ff_hot (finding 3). IOSC is still

@@ -25,39 +25,64 @@ restores full swing and drives the counter input (30 fF).
 
 ## Results
 
-The figures below come from `signoff run -j 8 signoff/padtick.toml` on commit f22a3ad, on this
-machine's 8 cores (SIGNOFF OPEN: every binding miss is a part not built yet, listed in signoff/pending).
-Every figure is from the schematic netlists, simulated as transistors with the kit's estimated
-wire loads. No core layout is drawn yet, so the rows that the specification judges extracted are
-still judged on the schematic, and the model rows have no figure yet.
+The figures below come from CI's `make test` (`signoff run -j 8` on signoff/ptk_core.toml and
+signoff/padtick.toml) on commit 18abb07, on a clean clone with an empty HOME, on this machine's 8
+cores. The drawn core signs off alone (SIGNOFF PASS). The whole oscillator is SIGNOFF OPEN: every
+binding miss is a part not built yet, listed in signoff/pending. Every row of signoff/padtick.toml
+simulates the extracted core (Magic, capacitance only) with the ring and buffer as schematic
+netlists with the kit's estimated wire loads. signoff labels such a mixed run "schematic", because
+two of its three blocks have no layout.
 
 | Row | Limit | Result | Worst at | From |
 |---|---|---|---|---|
-| function_tt: frequency at code 16, tt | 31.13 to 34.41 kHz | 34.156 kHz | tt | schematic |
-| function_corners: output swing | at least 95% | 99.997% | ff_hot, 70 C, 1.14 V | schematic |
-| trim_error: error at the best code, 27 C, 1.2 V | at most 2.5% | 1.13% | ff_hot | schematic |
-| trim_error_mismatch: the same, worst of 30 samples | at most 2.5% | 1.15% | tt, sample 23 | schematic |
-| trim_span: reach of codes 0 and 31 beyond 32.768 kHz | at least 9% | 9.47% | ss_cold | schematic |
-| drift: error over 0 to 70 C and 1.14 to 1.26 V after trim | at most 10% | 7.47% | ss_cold | schematic |
-| drift_temp (stretch): error over 0 to 70 C at 1.2 V | at most 6% | 5.97% | sf | schematic |
-| supply_sensitivity (stretch) | at most 40 %/V | 48.5 %/V (missed) | ss_cold | schematic |
-| sigma_untrimmed: 1-sigma spread over mean, 30 samples | at most 3% | 2.49% | tt | schematic |
-| supply_current at the trimmed code, 30 fF load | at most 500 nA | 259 nA | tt | schematic |
-| duty cycle | 40 to 60% | 48.8 to 51.3% | ss_cold, 70 C, 1.14 V | schematic |
-| startup: first full-swing edge after a 100 us ramp | at most 1000 us | 101 us | tt, 70 C, 1.14 V | schematic |
-| bias_start: core alone, IOSC within 10% of its live level | at most 1000 us | 115 us | ss_cold, 70 C, 1.14 V | schematic |
+| function_tt: frequency at code 16, tt | 31.13 to 34.41 kHz | 33.853 kHz (1.6% under the upper limit) | tt | extracted core |
+| function_corners: output swing | at least 95% | 99.997% | ff_hot, 70 C, 1.14 V | extracted core |
+| trim_error: error at the best code, 27 C, 1.2 V | at most 2.5% | 1.24% | ff_hot | extracted core |
+| trim_error_mismatch: the same, worst of 30 samples | at most 2.5% | 1.20% | tt, sample 14 | extracted core |
+| trim_span: reach of codes 0 and 31 beyond 32.768 kHz | at least 9% | 10.84% (1.84 points over) | ss_cold | extracted core |
+| drift: error over 0 to 70 C and 1.14 to 1.26 V after trim | at most 10% | 6.26% | ss_cold | extracted core |
+| drift_temp (stretch): error over 0 to 70 C at 1.2 V | at most 6% | 2.80% | ss_cold | extracted core |
+| supply_sensitivity (stretch) | at most 40 %/V | 60.4 %/V (missed; 2.3 to 23.4 %/V at the other corners) | ss_cold | extracted core |
+| sigma_untrimmed: 1-sigma spread over mean, 30 samples | at most 3% | 2.64% | tt | extracted core |
+| supply_current at the trimmed code, 30 fF load | at most 500 nA | 281 nA | tt | extracted core |
+| duty cycle | 40 to 60% | 48.9 to 51.5% | ss_cold, 70 C, 1.14 V | extracted core |
+| startup: first full-swing edge after a 100 us ramp | at most 1000 us | 95 us | ss_cold, 0 C, 1.14 V | extracted core |
+| bias_start: core alone, IOSC within 10% of its live level | at most 1000 us | 264 us | fs, 70 C, 1.14 V | extracted core |
 | trim_step, model_agreement | 5%, 1.5% | not built | | model |
 | logic_bench, logic_reset, logic_slack_slow, logic_slack_fast, logic_routed | 0 | not built | | RTL and layout |
 
+The drawn core (signoff/ptk_core.toml) has no DRC error in the kit's KLayout deck and matches its
+schematic in LVS (176 devices, 8 ports). It measures 14699 um2 (ptk_core.area_um2) and carries
+1.6 pF of wiring capacitance. Its own core_start row gives 219 to 262 us at tt, ss_cold and
+ff_hot over 0 and 70 C and 1.14 and 1.26 V. Both planted faults are caught: fault_startup (the
+start-up hold capacitor returned to VDD) by core_start, and fault_layout (trim bit 3 wired to
+the bit-4 branch) by LVS. Our own script (layout/rules.py) finds no LU.b and no wide-metal
+spacing violation in the drawn core.
+
+The whole CI run took 22 min 21 s of wall time and 2 h 41 min of CPU time (user and system).
+
+![ptk_core layout](doc/ptk_core_layout.png)
+
 ## Use
 
-Two commands do everything on a fresh machine of this kind (the PDK, ngspice and signoff come with
-the machine image; the Makefile makes its own Python venv from requirements.txt):
+Two commands do everything on a fresh machine of this kind (the PDK, ngspice, KLayout, Magic,
+netgen and signoff come with the machine image; the Makefile makes its own Python venv from
+requirements.txt):
 
 | Command | What it does |
 |---|---|
 | `make osc` | Runs the oscillator at typical (tt, 27 C, 1.2 V, code 16), prints frequency, duty cycle, swing and supply current, and writes the waveform plot build/osc/osc.png |
-| `bash .ci/run` | Installs the system packages, then runs the test command `make test`: pytest, `signoff run` on every configuration in signoff/, and the open list signoff/pending |
+| `bash .ci/run` | Installs the system packages, then runs the test command `make test`: the core's GDS, pytest, `signoff run` on signoff/ptk_core.toml and signoff/padtick.toml, and the open list signoff/pending |
+
+Other targets, outside CI:
+
+| Command | What it does |
+|---|---|
+| `make gds` | Draws the core into build/gds/ptk_core.gds (kit PCells under KLayout's Python, assembly with gdstk) |
+| `make rules` | Measures LU.b and the wide-metal spacing on the drawn core |
+| `make layout-png` | Writes doc/ptk_core_layout.png from the GDS |
+| `make crossings` | Runs core_start and osc once at the crossings of the ranges and writes doc/crossings.rst |
+| `make tables` | Remakes the gm/ID, triode-stack and delay tables in design/, minutes each |
 
 The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
@@ -70,7 +95,8 @@ failed stands in signoff/pending, which CI prints.
 | cells/ | One hand-written SPICE file a block, and the top cells/padtick.spice |
 | benches/ | Plain ngspice decks: osc, startup, core_start |
 | padtick/ | Python: measurement (measure.py, startup.py), the trim and drift command benches, ngspice runner |
-| design/ | gm/ID, triode-stack and delay tables, with their generated summaries |
-| signoff/ | The sign-off configuration, the locked limits and the open list |
-| tests/ | pytest; tests/cases/ holds the generator of the synthetic raw files |
-| doc/ | Design review table, failure notes, plots |
+| layout/ | The core's layout script and our own LU.b and wide-metal spacing check |
+| design/ | gm/ID, triode-stack and delay tables, the crossings script, with their generated summaries |
+| signoff/ | The two sign-off configurations, the locked limits and the open list |
+| tests/ | pytest; tests/cases/ holds the generators of the synthetic raw files and GDS cases, tests/faults/ the planted faults |
+| doc/ | Datasheet, design review table, failure notes, crossings table, plots |
