@@ -31,7 +31,7 @@ cload out 0 30f
 
 .option method=gear reltol=1e-4
 
-* The first cycle after the kick already matches later ones within 0.001%, so measure.py skips
+* The first cycle after the kick already matches later ones within 0.01%, so measure.py skips
 * one and reads three. 260 us hold five periods at 19 kHz, below the slowest corner.
 * With a 100 ns step ceiling a run now and then stopped on a time step too small at the supply
 * node, so this single-shot deck keeps 50 ns.
