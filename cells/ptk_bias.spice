@@ -113,8 +113,8 @@ xmsb4 S GB msb_3 VDD sg13_lv_pmos w=0.15u l=2.49u
 * the weak-inversion diode saturated. Each side is two parallel halves of 1.4/216, drawn ABBA
 * about MNB. Halves of 0.35/108 carried the kit's width sigma and gave 2.95% IOSC spread over
 * 200 samples, against 2.0% now. The 1500 um2 of gate on NG is the loop's slow pole and puts
-* IOSC within 10% about 220 us after the ramp starts. The testbenches that measure frequency
-* start from the operating point, so only start-up pays for it.
+* IOSC within 10% 220 to 265 us after the ramp starts (core_start, every corner). The
+* testbenches that measure frequency start from the operating point, so only start-up pays.
 xmn2a NG NG VSS VSS sg13_lv_nmos w=1.4u l=216u
 xmn2b NG NG VSS VSS sg13_lv_nmos w=1.4u l=216u
 xmn1a PB NG VSS VSS sg13_lv_nmos w=1.4u l=216u
