@@ -72,3 +72,41 @@ rules: build/gds/ptk_core.gds | $(READY)
 
 clean:
 	rm -rf build spec
+
+# the model's long records, outside CI, each into its table in doc/
+.PHONY: model-grid model-mismatch model-record model-codes model-plots model-records
+MODEL_NETLIST := build/model/cells.spice
+MODEL_CELLS := $(wildcard cells/*.spice)
+
+# the extracted core with the schematic ring and buffer, as signoff hands them to the model bench
+$(MODEL_NETLIST): build/gds/ptk_core.gds $(MODEL_CELLS) | $(READY)
+	signoff sim signoff/padtick.toml model --corner tt --samples 0
+	@mkdir -p $(@D)
+	cp build/signoff/padtick.sim.model/spec/model/tt_*/cells.spice $@
+
+# every process at 0, 27, 70 C and 1.14, 1.2, 1.26 V, all 32 codes
+model-grid: $(MODEL_NETLIST)
+	$(PYTHON) -m padtick.model_records grid
+
+# 300 fixed-seed samples at tt, 27 C, 1.2 V
+model-mismatch: $(MODEL_NETLIST)
+	$(PYTHON) -m padtick.model_records mismatch
+
+# model against the extracted core at the drift points, every corner
+model-record: $(MODEL_NETLIST)
+	$(PYTHON) -m padtick.model_records record
+
+# the logic bench's code table and the datasheet plots, from the tables above
+model-codes:
+	$(PYTHON) -m padtick.model_records codes
+
+model-plots:
+	$(PYTHON) -m padtick.model_records plots
+
+model-records: model-grid model-mismatch model-record
+	$(MAKE) model-codes model-plots
+
+# the trim-search logic through the kit's stock OpenROAD flow, about 10 minutes
+.PHONY: flow
+flow:
+	bash flow/run.sh
