@@ -106,7 +106,12 @@ model-plots:
 model-records: model-grid model-mismatch model-record
 	$(MAKE) model-codes model-plots
 
-# the trim-search logic through the kit's stock OpenROAD flow, about 10 minutes
-.PHONY: flow
+# the trim-search logic: its bench around the model's table and its reset test in Icarus, then
+# the kit's stock OpenROAD flow
+.PHONY: logic flow
+logic: $(READY)
+	$(PYTHON) -m padtick.logic bench
+	$(PYTHON) -m padtick.logic reset
+
 flow:
 	bash flow/run.sh

@@ -23,8 +23,10 @@ reading of the plan added the cases at the end of the table.
      - high
      - N C sized from the window formula. Delay tables of the real stage driven by a real
        ramp, at 0, 27 and 70 C and 1.14, 1.2 and 1.26 V. The model is F_ring(I, T, V).
-     - ``design/delay.py`` (table and plot), osc at tt (function_tt). The model against the
-       drift points is not built yet and stands in signoff/pending.
+     - ``design/delay.py`` (table and plot), osc at tt (function_tt). The model carries
+       F_ring(I, T, V) from ring-with-buffer runs at three currents, and ``make model-record``
+       compares it with the extracted core at the drift bench's fifteen points at every corner
+       (doc/model_record.txt, within 0.125% everywhere).
    * - 2
      - With every stack gate at VDD the stack's temperature slope is fixed by the kit, so no
        size gives a temperature knob, and drift reaches 9.9 to 13.7% at ff_hot.

@@ -211,3 +211,31 @@ Start-up stopped at its first time point at ff, 70 C, 1.14 V
    step of 0.1 us in place of 1 us lets ngspice take a smaller first step, and the same point
    then starts at 224 us. The point is the ff_hot corner at its low supply, so bias_start and
    the core's own row already run it on the extracted core at every sign-off.
+
+Trim-search logic and its flow
+------------------------------
+
+Two combinational multipliers stalled synthesis
+   The first draft weighed the two neighbours by cross-multiplying each count's distance from
+   2048 with the other count. Yosys's ABC pass ran for over twelve minutes on it without an
+   answer. The two errors compare as 1024 (lower + upper) against lower times upper, which
+   needs one product, and synthesis then took under a second.
+
+The single multiplier still made the block five times too large
+   The 14 by 14 product came out at 2263 placed cells and 24819 um2 of cells in the stock
+   flow, with the flow bench at 9.5 minutes of wall time. The comparison is now
+   (lower - 1024) (upper - 1024) > 2^20, where the upper excess fits in ten bits, and the
+   product is built by shift and add over ten reference cycles after the last window. Yosys's
+   generic count fell from 1454 to 396 cells.
+
+ABC hung with TERM unset
+   In the flow run with an empty environment, synthesis hung until its time-out. With TERM
+   unset and a long TMPDIR, Yosys's ABC waits on its terminal, so flow/run.sh runs make with
+   TERM=xterm, and SYNTH_ARGS = -noabc leaves the gate mapping to the flow's own step.
+
+A one-count tie band failed a correct search
+   The bench first counted a code as found when its error lay within one count (1/2048) of the
+   model's best code. On the model's table, seed 5 of the bench found code 9 at ff, 0 C, 1.2 V
+   against the best code 8 (1.4691% against 1.4169%, 1.07 counts apart). The choice between
+   two codes rests on two 64-cycle windows, each uncertain by one count, so the band is two
+   counts, and every such case is printed as a tie with its figures.
