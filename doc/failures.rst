@@ -239,3 +239,10 @@ A one-count tie band failed a correct search
    against the best code 8 (1.4691% against 1.4169%, 1.07 counts apart). The choice between
    two codes rests on two 64-cycle windows, each uncertain by one count, so the band is two
    counts, and every such case is printed as a tie with its figures.
+
+The clock tree's root drove sixteen leaf buffers
+   With the serial comparison the block has 74 registers, and at 100 um between clock buffers
+   the H-tree's branches were too short to take any buffer. The root buffer drove all sixteen
+   leaf buffers against the Liberty fanout limit of eight, and the flow bench counted one
+   violation. At 50 um the tree has a buffer at each branch point (21 buffers, three deep) and
+   the routed block has no violation.

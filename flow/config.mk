@@ -24,9 +24,10 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.2
 
 # clock tree
-# The Liberty fanout limit of 8 binds the tree, so leaves take at most 8 sinks.
+# The Liberty fanout limit of 8 binds the tree, so leaves take at most 8 sinks. At 100 um
+# between buffers the H-tree's short branches took none, and the root drove all 16 leaves.
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 50
 
 # tracks on the cells' grid
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl

@@ -13,7 +13,6 @@ from padtick import deck, measure, spice
 TARGET_HZ = 32768.0
 CODES = range(32)
 MID_CODE = 16
-PARALLEL = 3
 
 
 class ModelError(ValueError):
