@@ -1,14 +1,25 @@
 Padtick datasheet
 =================
 
-Padtick is a 32.768 kHz timebase for the always-on domain of a sensor hub on IHP SG13G2. It runs
-from the always-on rail (1.14 to 1.26 V) on sg13_lv devices, draws about 280 nA with its output
-driving the counter input, and is trimmed once at 27 C and 1.2 V by a 5-bit code on pins.
+Padtick is a 32.768 kHz timebase for the always-on domain of a sensor hub on IHP SG13G2, in place
+of the watch crystal that clocks the hub's elapsed-time counter and wake-up timer. It runs from
+the always-on rail (1.14 to 1.26 V) on sg13_lv devices, draws about 280 nA with its output
+driving the counter input, and is trimmed once at 27 C and 1.2 V by a 5-bit code on pins. A
+small synchronous block, the trim-search logic, finds that code at test against a reference
+clock.
 
-Every measured figure under Results comes from the sign-off run named there, on the extracted
-core with the ring and buffer as schematic netlists with the kit's estimated wire loads. The
-currents quoted in the text come from design/bias_checks.py and design/delay.py. The model is
-not written yet.
+Every figure under Results comes from the sign-off run named there. Each row says where its
+figure comes from:
+
+* extracted: the drawn core extracted by Magic (capacitance only), with the ring and buffer as
+  schematic netlists with the kit's estimated wire loads;
+* model: padtick/model.py, whose parameters come from block simulations of those same netlists
+  at the row's corner;
+* RTL: rtl/ptk_trim_search.sv in Icarus Verilog;
+* layout: the trim-search logic placed and routed by the kit's stock OpenROAD flow.
+
+The currents quoted in the text come from design/bias_checks.py and design/delay.py, and the
+model's long records from the make targets named in The model.
 
 How it works
 ------------
@@ -38,8 +49,26 @@ from reference diodes built as 3 by 3 arrays of stage-size units, and each stage
 120 fF MIM capacitor. The buffer's first stage is starved 2 to 1 with a long deciding NMOS, so it
 switches cleanly near the ring's own threshold, and a restoring stage and a driver follow.
 
+Trimming at test
+----------------
+
+The trim-search logic runs on a 1.048576 MHz reference clock (32 periods of the target), so a
+window of 64 oscillator cycles counts 2048 reference cycles on target. After a rising edge on
+start it sets the code from TRIM4 down to TRIM0 by successive approximation: each trial lets the
+oscillator settle for two cycles, counts one window, and keeps its bit while the oscillator still
+counts slow. A last window at the result gives the count of the lower neighbour, and the count of
+the code above it is the latest rejected trial. The two errors compare as
+(lower - 1024) (upper - 1024) against 2^20, which the logic builds by shift and add over ten
+reference cycles. The code with the smaller frequency error is held on trim with done high,
+after six windows, about 13 ms. The oscillator input passes a two-flop synchroniser. A count
+that saturates, as from a stopped oscillator, ends its window as a slow code. The tester drives
+start on clk_ref, so start has no synchroniser. The code found is then written to the part's
+trim pins or fuses.
+
 Pins
 ----
+
+The oscillator:
 
 .. list-table::
    :header-rows: 1
@@ -57,15 +86,40 @@ Pins
      - out
      - Full-swing 32.768 kHz clock for the counter input (30 fF)
 
+The trim-search logic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk_ref
+     - in
+     - Reference clock, 1.048576 MHz at test
+   * - rst_n
+     - in
+     - Asynchronous reset, low active; trim goes to code 16 and done low
+   * - start
+     - in
+     - A rising edge, synchronous to clk_ref, starts a search
+   * - osc
+     - in
+     - The oscillator's OUT
+   * - trim[4:0]
+     - out
+     - The code under trial, then the code found
+   * - done
+     - out
+     - High while the code found is held
+
 Results
 -------
 
 The figures below come from CI's ``make test`` (``signoff run -j 8`` on signoff/ptk_core.toml and
-signoff/padtick.toml) on commit 18abb07, on this machine's 8 cores. The drawn core signs off alone
-(SIGNOFF PASS) and the whole oscillator is SIGNOFF OPEN, with every binding miss a part not built
-yet, listed in signoff/pending. Every row below simulates the extracted core (capacitance only)
-with the ring and buffer as schematic. The model rows (trim_step, model_agreement) and the
-trim-search logic's rows have no figure yet.
+signoff/padtick.toml) on commit c2b16b0, on a clean clone with an empty HOME, on this machine's 8
+cores. Both the drawn core and the whole oscillator are SIGNOFF PASS. The one row missed is the
+supply_sensitivity stretch row, which stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -79,71 +133,155 @@ trim-search logic's rows have no figure yet.
      - 31.13 to 34.41 kHz
      - 33.853 kHz, 1.6% under the upper limit
      - tt
-     - extracted core
+     - extracted
    * - function_corners: output swing
      - at least 95%
      - 99.997%
      - ff_hot, 70 C, 1.14 V
-     - extracted core
+     - extracted
    * - trim_error: error at the best code, 27 C, 1.2 V
      - at most 2.5%
      - 1.24%
      - ff_hot
-     - extracted core
+     - extracted
    * - trim_error_mismatch: the same, worst of 30 samples
      - at most 2.5%
-     - 1.20%
+     - 1.205%
      - tt, sample 14
-     - extracted core
+     - extracted
    * - trim_span: reach of codes 0 and 31 beyond 32.768 kHz
      - at least 9%
      - 10.84%, 1.84 points over
      - ss_cold
-     - extracted core
+     - extracted
+   * - trim_step: largest step between adjacent codes
+     - at most 5%
+     - 3.81% (3.59 to 3.81% over the corners)
+     - ff_hot
+     - model
    * - drift: error over 0 to 70 C and 1.14 to 1.26 V after trim
      - at most 10%
      - 6.26%
      - ss_cold
-     - extracted core
+     - extracted
    * - drift_temp (stretch): error over 0 to 70 C at 1.2 V
      - at most 6%
      - 2.80%
      - ss_cold
-     - extracted core
+     - extracted
    * - supply_sensitivity (stretch)
      - at most 40 %/V
      - 60.4 %/V (missed), 2.3 to 23.4 %/V at the other corners
      - ss_cold
-     - extracted core
+     - extracted
    * - sigma_untrimmed: 1-sigma spread over mean, 30 samples
      - at most 3%
      - 2.64%
      - tt
-     - extracted core
+     - extracted
    * - supply_current at the trimmed code, 30 fF load
      - at most 500 nA
      - 281 nA
      - tt
-     - extracted core
+     - extracted
    * - duty cycle
      - 40 to 60%
      - 48.9 to 51.5%
      - ss_cold, 70 C, 1.14 V
-     - extracted core
+     - extracted
    * - startup: first full-swing edge after a 100 us ramp
      - at most 1000 us
      - 95 us
      - ss_cold, 0 C, 1.14 V
-     - extracted core
+     - extracted
    * - bias_start: core alone, IOSC within 10% of its live level
      - at most 1000 us
      - 264 us
      - fs, 70 C, 1.14 V
-     - extracted core
+     - extracted
+   * - model_agreement: model against the whole oscillator, code 16, 27 C, 1.2 V
+     - at most 1.5%
+     - 0.024% (0.007% at tt)
+     - fs
+     - model and extracted
+   * - logic_bench: failed checks of the search around the model's table
+     - 0
+     - 0 of 81 cases (75 from the model's records, 6 directed), no tie
+     - 
+     - RTL
+   * - logic_reset: outputs unknown after reset
+     - 0
+     - 0 in 333 samples
+     - 
+     - RTL
+   * - logic_slack_slow: worst slack, 5% derate
+     - at least 0 ns
+     - 0.460 ns (hold; setup 761 ns)
+     - slow, 1.08 V, 125 C
+     - layout
+   * - logic_slack_fast: worst slack, 5% derate
+     - at least 0 ns
+     - 0.193 ns (hold; setup 762 ns)
+     - fast, 1.32 V, -40 C
+     - layout
+   * - logic_routed: routing, antenna, slew, capacitance, fanout and kit DRC violations
+     - 0
+     - 0
+     - 
+     - layout
 
 The drawn core alone has no DRC error in the kit's KLayout deck, matches its schematic in LVS and
 starts (core_start) in 219 to 262 us at tt, ss_cold and ff_hot over 0 and 70 C and 1.14 and
 1.26 V.
+
+Period jitter is an estimate, not a row: 0.057% rms of the period at mid code (model bench at
+tt, 27 C, 1.2 V). It is the white noise of one stage's starving current, from .noise at the
+oscillation frequency, integrated on the timing capacitors over a period. ngspice has no periodic
+noise analysis, so the estimate leaves out the switching stages' own noise and flicker noise
+below the oscillation frequency.
+
+The model
+---------
+
+padtick/model.py writes the frequency as f(code, T, V) = F_ring(IOSC(code, T, V), T, V) at one
+process corner. IOSC comes from operating points of the core at all 32 codes into the ring's
+NMOS reference diode. F_ring comes from ring-with-buffer transients at three fixed currents (the
+ends of the core's range and their geometric middle), as a parabola of ln f in ln I. Mismatch
+enters as two sigma terms, the core's IOSC through the ring's slope d ln f / d ln I and the
+ring's own spread at a fixed current, in quadrature. The best code is the one with the least
+frequency error against 32.768 kHz.
+
+The model bench (``model`` in signoff/padtick.toml) characterises the blocks at the sign-off
+corner, gives the largest step between adjacent codes (trim_step) and compares the model at
+code 16 with one whole-oscillator transient on the extracted core (model_agreement). Three
+records take too long for CI. Each is a make target that writes a generated table, from the
+same netlists (cells and layout at commit 830987c; the cells have not changed since):
+
+* ``make model-grid``, doc/model_grid.txt: every process at 0, 27 and 70 C and 1.14, 1.2 and
+  1.26 V, all 32 codes. All 45 points ran; the largest code step is 3.54 to 3.87% and the
+  ring's slope 0.99 to 1.02.
+* ``make model-record``, doc/model_record.txt: the model against whole-oscillator transients on
+  the extracted core at the drift bench's fifteen points of every corner, at the code the model
+  picks at 27 C and 1.2 V. The worst disagreement is 0.125% (tt), 0.096% (ss_cold), 0.099%
+  (ff_hot), 0.059% (sf) and 0.069% (fs).
+* ``make model-mismatch``, doc/model_mismatch.txt: 300 fixed-seed mismatch samples at tt, 27 C,
+  1.2 V, all of which ran. IOSC's sigma is 1.955% and the ring's 0.944% at a fixed current; in
+  quadrature they give 2.171% for the untrimmed frequency, and the samples themselves 2.104%.
+  The worst trimmed error is 1.207% (seed 14).
+
+The records run the blocks under the project's own ngspice header (padtick/spice.py), which
+leaves ngspice's reltol at its default where the sign-off header sets 1e-4. IOSC at code 16 at
+tt reads 65.06 nA in the records against 65.00 nA in the sign-off run's model bench.
+
+.. image:: model_temperature.png
+   :width: 80%
+
+.. image:: model_codes.png
+   :width: 80%
+
+Frequency against temperature at 1.2 V at the code the model picks at 27 C (model lines,
+extracted-core points from the record), and frequency against code at 27 C and 1.2 V at each
+process with that corner's passives (model, from the grid).
 
 Layout and area
 ---------------
@@ -163,9 +301,12 @@ buffer are not drawn. They hold 810 um2 and 47 um2 of gate, and the ring's seven
 (80 um2 each) go over its devices, so we estimate them near 3000 um2 and the whole oscillator
 near 17700 um2. That is an estimate, not a measured area.
 
-Not yet covered
----------------
+The trim-search logic, routed by the stock flow at 45% core utilisation inside the platform's
+power ring, is 188.4 by 188.4 um (722 cells, 10696 um2 of cells, from the flow's final report
+in the sign-off run above).
 
-The model with its period-jitter estimate and its rows (trim_step, model_agreement), the
-trim-search logic with its bench, reset test and flow, and their planted faults are not built
-yet. They stand in signoff/pending, which CI prints, with the supply-sensitivity stretch miss.
+Open items
+----------
+
+signoff/pending, which CI prints, holds one row: the supply_sensitivity stretch miss at ss_cold,
+where IOSC's supply slope (+154 %/V) outweighs the ring's (-93 %/V). Every other row is met.

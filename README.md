@@ -26,48 +26,64 @@ restores full swing and drives the counter input (30 fF).
 ## Results
 
 The figures below come from CI's `make test` (`signoff run -j 8` on signoff/ptk_core.toml and
-signoff/padtick.toml) on commit 18abb07, on a clean clone with an empty HOME, on this machine's 8
-cores. The drawn core signs off alone (SIGNOFF PASS). The whole oscillator is SIGNOFF OPEN: every
-binding miss is a part not built yet, listed in signoff/pending. Every row of signoff/padtick.toml
-simulates the extracted core (Magic, capacitance only) with the ring and buffer as schematic
-netlists with the kit's estimated wire loads. signoff labels such a mixed run "schematic", because
-two of its three blocks have no layout.
+signoff/padtick.toml) on commit c2b16b0, on a clean clone with an empty HOME, on this machine's 8
+cores. Both the drawn core and the whole oscillator are SIGNOFF PASS. The one row missed is the
+supply_sensitivity stretch row, which stands in signoff/pending.
 
 | Row | Limit | Result | Worst at | From |
 |---|---|---|---|---|
-| function_tt: frequency at code 16, tt | 31.13 to 34.41 kHz | 33.853 kHz (1.6% under the upper limit) | tt | extracted core |
-| function_corners: output swing | at least 95% | 99.997% | ff_hot, 70 C, 1.14 V | extracted core |
-| trim_error: error at the best code, 27 C, 1.2 V | at most 2.5% | 1.24% | ff_hot | extracted core |
-| trim_error_mismatch: the same, worst of 30 samples | at most 2.5% | 1.20% | tt, sample 14 | extracted core |
-| trim_span: reach of codes 0 and 31 beyond 32.768 kHz | at least 9% | 10.84% (1.84 points over) | ss_cold | extracted core |
-| drift: error over 0 to 70 C and 1.14 to 1.26 V after trim | at most 10% | 6.26% | ss_cold | extracted core |
-| drift_temp (stretch): error over 0 to 70 C at 1.2 V | at most 6% | 2.80% | ss_cold | extracted core |
-| supply_sensitivity (stretch) | at most 40 %/V | 60.4 %/V (missed; 2.3 to 23.4 %/V at the other corners) | ss_cold | extracted core |
-| sigma_untrimmed: 1-sigma spread over mean, 30 samples | at most 3% | 2.64% | tt | extracted core |
-| supply_current at the trimmed code, 30 fF load | at most 500 nA | 281 nA | tt | extracted core |
-| duty cycle | 40 to 60% | 48.9 to 51.5% | ss_cold, 70 C, 1.14 V | extracted core |
-| startup: first full-swing edge after a 100 us ramp | at most 1000 us | 95 us | ss_cold, 0 C, 1.14 V | extracted core |
-| bias_start: core alone, IOSC within 10% of its live level | at most 1000 us | 264 us | fs, 70 C, 1.14 V | extracted core |
-| trim_step, model_agreement | 5%, 1.5% | not built | | model |
-| logic_bench, logic_reset, logic_slack_slow, logic_slack_fast, logic_routed | 0 | not built | | RTL and layout |
+| function_tt: frequency at code 16, tt | 31.13 to 34.41 kHz | 33.853 kHz, 1.6% under the upper limit | tt | extracted |
+| function_corners: output swing | at least 95% | 99.997% | ff_hot, 70 C, 1.14 V | extracted |
+| trim_error: error at the best code, 27 C, 1.2 V | at most 2.5% | 1.24% | ff_hot | extracted |
+| trim_error_mismatch: the same, worst of 30 samples | at most 2.5% | 1.205% | tt, sample 14 | extracted |
+| trim_span: reach of codes 0 and 31 beyond 32.768 kHz | at least 9% | 10.84%, 1.84 points over | ss_cold | extracted |
+| trim_step: largest step between adjacent codes | at most 5% | 3.81% (3.59 to 3.81% over the corners) | ff_hot | model |
+| drift: error over 0 to 70 C and 1.14 to 1.26 V after trim | at most 10% | 6.26% | ss_cold | extracted |
+| drift_temp (stretch): error over 0 to 70 C at 1.2 V | at most 6% | 2.80% | ss_cold | extracted |
+| supply_sensitivity (stretch) | at most 40 %/V | 60.4 %/V (missed), 2.3 to 23.4 %/V at the other corners | ss_cold | extracted |
+| sigma_untrimmed: 1-sigma spread over mean, 30 samples | at most 3% | 2.64% | tt | extracted |
+| supply_current at the trimmed code, 30 fF load | at most 500 nA | 281 nA | tt | extracted |
+| duty cycle | 40 to 60% | 48.9 to 51.5% | ss_cold, 70 C, 1.14 V | extracted |
+| startup: first full-swing edge after a 100 us ramp | at most 1000 us | 95 us | ss_cold, 0 C, 1.14 V | extracted |
+| bias_start: core alone, IOSC within 10% of its live level | at most 1000 us | 264 us | fs, 70 C, 1.14 V | extracted |
+| model_agreement: model against the whole oscillator, code 16, 27 C, 1.2 V | at most 1.5% | 0.024% (0.007% at tt) | fs | model and extracted |
+| logic_bench: failed checks of the search around the model's table | 0 | 0 of 81 cases (75 from the model's records, 6 directed), no tie |  | RTL |
+| logic_reset: outputs unknown after reset | 0 | 0 in 333 samples |  | RTL |
+| logic_slack_slow: worst slack, 5% derate | at least 0 ns | 0.460 ns (hold; setup 761 ns) | slow, 1.08 V, 125 C | layout |
+| logic_slack_fast: worst slack, 5% derate | at least 0 ns | 0.193 ns (hold; setup 762 ns) | fast, 1.32 V, -40 C | layout |
+| logic_routed: routing, antenna, slew, capacitance, fanout and kit DRC violations | 0 | 0 |  | layout |
+
+From: extracted is the drawn core extracted by Magic (capacitance only) with the ring and buffer
+as schematic netlists with the kit's estimated wire loads; model is padtick/model.py with its
+parameters from block simulations of those netlists at the row's corner; RTL is the trim-search
+logic in Icarus Verilog; layout is that logic routed by the kit's stock OpenROAD flow.
 
 The drawn core (signoff/ptk_core.toml) has no DRC error in the kit's KLayout deck and matches its
 schematic in LVS (176 devices, 8 ports). It measures 14699 um2 (ptk_core.area_um2) and carries
 1.6 pF of wiring capacitance. Its own core_start row gives 219 to 262 us at tt, ss_cold and
-ff_hot over 0 and 70 C and 1.14 and 1.26 V. Both planted faults are caught: fault_startup (the
-start-up hold capacitor returned to VDD) by core_start, and fault_layout (trim bit 3 wired to
-the bit-4 branch) by LVS. Our own script (layout/rules.py) finds no LU.b and no wide-metal
-spacing violation in the drawn core.
+ff_hot over 0 and 70 C and 1.14 and 1.26 V. Every planted fault is caught: fault_startup (the
+start-up hold capacitor returned to VDD) by core_start, fault_layout (trim bit 3 wired to the
+bit-4 branch) by LVS, fault_model (the 16-unit trim branch drawn with bit 3's eight units) by
+trim_step, and fault_logic (the neighbours weighed by period error instead of frequency error)
+by logic_bench. Our own script (layout/rules.py) finds
+no LU.b and no wide-metal spacing violation in the drawn core.
 
-The whole CI run took 22 min 21 s of wall time and 2 h 41 min of CPU time (user and system).
+The period jitter is an estimate from .noise, not a row: 0.057% rms of the period at mid code
+(model bench at tt). The datasheet (doc/datasheet.rst) gives the model's long records: the grid
+of every process, temperature, supply and code, the model against the extracted core at every
+drift point, and 300 mismatch samples.
+
+The whole CI run took 26 min 5 s of wall time and 2 h 34 min of CPU time (user and system), on commit c2b16b0.
+
+![Frequency against temperature at the trimmed code](doc/model_temperature.png)
 
 ![ptk_core layout](doc/ptk_core_layout.png)
 
 ## Use
 
 Two commands do everything on a fresh machine of this kind (the PDK, ngspice, KLayout, Magic,
-netgen and signoff come with the machine image; the Makefile makes its own Python venv from
-requirements.txt):
+netgen, Icarus Verilog, Yosys, OpenROAD with its flow scripts and signoff come with the machine
+image; the Makefile makes its own Python venv from requirements.txt):
 
 | Command | What it does |
 |---|---|
@@ -83,6 +99,13 @@ Other targets, outside CI:
 | `make layout-png` | Writes doc/ptk_core_layout.png from the GDS |
 | `make crossings` | Runs core_start and osc once at the crossings of the ranges and writes doc/crossings.rst |
 | `make tables` | Remakes the gm/ID, triode-stack and delay tables in design/, minutes each |
+| `make logic` | Runs the trim-search logic's bench around the model's table and its reset test in Icarus |
+| `make flow` | Takes the trim-search logic through the kit's stock OpenROAD flow, about 6 minutes, and prints its slacks and violations |
+| `make model-grid` | Writes doc/model_grid.txt: the model at every process, 0, 27 and 70 C, 1.14, 1.2 and 1.26 V, all 32 codes |
+| `make model-record` | Writes doc/model_record.txt: the model against the extracted core at the drift points of every corner |
+| `make model-mismatch` | Writes doc/model_mismatch.txt: 300 fixed-seed mismatch samples at tt |
+| `make model-codes`, `make model-plots` | Write the logic bench's table tests/cases/model_codes.txt and the model plots in doc/ from the records |
+| `make model-records` | All five above in order, hours |
 
 The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
@@ -94,9 +117,11 @@ failed stands in signoff/pending, which CI prints.
 |---|---|
 | cells/ | One hand-written SPICE file a block, and the top cells/padtick.spice |
 | benches/ | Plain ngspice decks: osc, startup, core_start |
-| padtick/ | Python: measurement (measure.py, startup.py), the trim and drift command benches, ngspice runner |
+| padtick/ | Python: measurement (measure.py, startup.py), the trim and drift command benches, the model (model.py) with its bench and records, the logic's Icarus benches (logic.py), ngspice runner |
+| rtl/ | The trim-search logic in SystemVerilog and its two Icarus benches |
+| flow/ | The logic's flow script with its configuration, constraints and timing script |
 | layout/ | The core's layout script and our own LU.b and wide-metal spacing check |
 | design/ | gm/ID, triode-stack and delay tables, the crossings script, with their generated summaries |
 | signoff/ | The two sign-off configurations, the locked limits and the open list |
-| tests/ | pytest; tests/cases/ holds the generators of the synthetic raw files and GDS cases, tests/faults/ the planted faults |
-| doc/ | Datasheet, design review table, failure notes, crossings table, plots |
+| tests/ | pytest; tests/cases/ holds the generators of the synthetic raw files and GDS cases and the logic bench's generated table, tests/faults/ the planted faults |
+| doc/ | Datasheet, design review table, failure notes, crossings table, the model's generated records, plots |
