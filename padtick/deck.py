@@ -131,6 +131,35 @@ write osc.raw v(out) v(vdd) i(vsup)
 """
 
 
+def run_measured(write_deck, folder, name, expected_hz, label):
+    """Figures of a transient whose deck is write_deck(stop, step).
+
+    When the record holds too few cycles it is run once more, long enough for the period that
+    the first record showed. A run that stops on a time step too small is run again with a finer
+    step ceiling.
+    """
+    for attempt in range(2):
+        for step in STEPS:
+            try:
+                spice.run(write_deck(stop_time(expected_hz), step), folder, name)
+                break
+            except spice.SimulationError as error:
+                if "Timestep too small" not in str(error) or step == STEPS[-1]:
+                    raise
+                print(f"{label}: time step too small, again at {step / 2 * 1e9:.0f} ns",
+                      file=sys.stderr)
+        try:
+            return measure.measure_file(Path(folder) / f"{name}.raw", skip=SKIP, cycles=CYCLES)
+        except measure.EdgeCountError as error:
+            if attempt:
+                raise
+            rising = error.rising
+            if len(rising) > 2:
+                expected_hz = 0.9 * (len(rising) - 1) / (rising[-1] - rising[0])
+            else:
+                expected_hz /= 2
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -171,36 +200,12 @@ class Bench:
             return self.headers[temp, vdd]
 
     def simulate(self, code, temp, vdd, expected_hz):
-        """Figures of one run at a code, temperature and supply.
-
-        When the record holds too few cycles it is run once more, long enough for the period
-        that the first record showed. A run that stops on a time step too small is run again
-        with a finer step ceiling.
-        """
+        """Figures of one run at a code, temperature and supply."""
         folder = self.folder / f"code{code}_{temp:g}C_{vdd:g}V"
         header = self.header_file(temp, vdd)
-        for attempt in range(2):
-            for step in STEPS:
-                text = oscillator(header, self.netlist, code, stop_time(expected_hz), self.top, step)
-                try:
-                    spice.run(text, folder, "osc")
-                    break
-                except spice.SimulationError as error:
-                    if "Timestep too small" not in str(error) or step == STEPS[-1]:
-                        raise
-                    print(f"code {code} at {temp:g} C, {vdd:g} V: time step too small, "
-                          f"again at {step / 2 * 1e9:.0f} ns", file=sys.stderr)
-            try:
-                figures = measure.measure_file(folder / "osc.raw", skip=SKIP, cycles=CYCLES)
-                break
-            except measure.EdgeCountError as error:
-                if attempt:
-                    raise
-                rising = error.rising
-                if len(rising) > 2:
-                    expected_hz = 0.9 * (len(rising) - 1) / (rising[-1] - rising[0])
-                else:
-                    expected_hz /= 2
+        figures = run_measured(
+            lambda stop, step: oscillator(header, self.netlist, code, stop, self.top, step),
+            folder, "osc", expected_hz, f"code {code} at {temp:g} C, {vdd:g} V")
         print(f"code {code} at {temp:g} C, {vdd:g} V: {figures['freq_hz']:.1f} Hz", file=sys.stderr)
         return figures
 

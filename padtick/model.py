@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from padtick import deck, measure, spice
+from padtick import deck, spice
 
 TARGET_HZ = 32768.0
 CODES = range(32)
@@ -247,25 +247,8 @@ def core_currents(header, netlist, vdd, folder):
 
 def ring_point(header, netlist, current, folder, expected_hz):
     """Frequency of ring and buffer at one current, with the retries of the osc runs."""
-    for attempt in range(2):
-        for step in deck.STEPS:
-            text = ring_deck(header, netlist, current, deck.stop_time(expected_hz), step)
-            try:
-                spice.run(text, folder, "ring")
-                break
-            except spice.SimulationError as error:
-                if "Timestep too small" not in str(error) or step == deck.STEPS[-1]:
-                    raise
-        try:
-            return measure.measure_file(Path(folder) / "ring.raw", skip=deck.SKIP, cycles=deck.CYCLES)
-        except measure.EdgeCountError as error:
-            if attempt:
-                raise
-            rising = error.rising
-            if len(rising) > 2:
-                expected_hz = 0.9 * (len(rising) - 1) / (rising[-1] - rising[0])
-            else:
-                expected_hz /= 2
+    return deck.run_measured(lambda stop, step: ring_deck(header, netlist, current, stop, step),
+                             folder, "ring", expected_hz, f"ring at {current * 1e9:.2f} nA")
 
 
 def stage_noise(header, netlist, vdd, frequency, folder):
