@@ -55,9 +55,11 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 gds: build/gds/ptk_core.gds
 
+# The kit's PCell library writes and deletes its preprocessed modules in TMPDIR under fixed
+# names, so two builds at once race unless each keeps its own.
 build/layout/devices.gds: layout/ptk_core.py
-	@mkdir -p $(@D)
-	@KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT_PYTHON) layout/ptk_core.py devices $@
+	@mkdir -p $(@D)/tmp
+	@TMPDIR=$(abspath $(@D))/tmp KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT_PYTHON) layout/ptk_core.py devices $@
 
 build/gds/ptk_core.gds: build/layout/devices.gds layout/ptk_core.py | $(READY)
 	@$(PYTHON) layout/ptk_core.py assemble $< $@

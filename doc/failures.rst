@@ -202,6 +202,13 @@ A start-up fault that held the loop dead stalled the simulator
    ff_hot its own leakage starts the loop after 320 to 930 us, so only the tt and ss_cold runs
    of core_start catch it.
 
+A fault build failed when another build drew the core at the same time
+   In one CI run fault_layout's build stopped with no file /tmp/via_stack_code_pre.py. The
+   kit's PCell library writes each preprocessed module to the temporary folder under a fixed
+   name, imports it and deletes it. Sign-off builds its two planted faults of the core at the
+   same time, each with ``make gds``, so one build can delete the other's file. The devices step now
+   runs with its own TMPDIR under build/layout.
+
 Crossings
 ---------
 
