@@ -117,9 +117,10 @@ Results
 -------
 
 The figures below come from CI's ``make test`` (``signoff run -j 8`` on signoff/ptk_core.toml and
-signoff/padtick.toml) on commit c2b16b0, on a clean clone with an empty HOME, on this machine's 8
-cores. Both the drawn core and the whole oscillator are SIGNOFF PASS. The one row missed is the
-supply_sensitivity stretch row, which stands in signoff/pending.
+signoff/padtick.toml) on commits c2b16b0 and c929718, which gave the same figures, each on a clean
+clone with an empty HOME, on this machine's 8 cores. Both the drawn core and the whole oscillator
+are SIGNOFF PASS. The one row missed is the supply_sensitivity stretch row, which stands in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1

@@ -26,9 +26,10 @@ restores full swing and drives the counter input (30 fF).
 ## Results
 
 The figures below come from CI's `make test` (`signoff run -j 8` on signoff/ptk_core.toml and
-signoff/padtick.toml) on commit c2b16b0, on a clean clone with an empty HOME, on this machine's 8
-cores. Both the drawn core and the whole oscillator are SIGNOFF PASS. The one row missed is the
-supply_sensitivity stretch row, which stands in signoff/pending.
+signoff/padtick.toml) on commits c2b16b0 and c929718, which gave the same figures, each on a clean
+clone with an empty HOME, on this machine's 8 cores. Both the drawn core and the whole oscillator
+are SIGNOFF PASS. The one row missed is the supply_sensitivity stretch row, which stands in
+signoff/pending.
 
 | Row | Limit | Result | Worst at | From |
 |---|---|---|---|---|
@@ -73,7 +74,8 @@ The period jitter is an estimate from .noise, not a row: 0.057% rms of the perio
 of every process, temperature, supply and code, the model against the extracted core at every
 drift point, and 300 mismatch samples.
 
-The whole CI run took 26 min 5 s of wall time and 2 h 34 min of CPU time (user and system), on commit c2b16b0.
+The whole CI run took 29 min 23 s of wall time and 2 h 53 min of CPU time (user and system)
+on commit c929718, and 26 min 5 s and 2 h 34 min on commit c2b16b0.
 
 ![Frequency against temperature at the trimmed code](doc/model_temperature.png)
 
