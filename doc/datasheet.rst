@@ -53,17 +53,18 @@ Trimming at test
 ----------------
 
 The trim-search logic runs on a 1.048576 MHz reference clock (32 periods of the target), so a
-window of 64 oscillator cycles counts 2048 reference cycles on target. After a rising edge on
-start it sets the code from TRIM4 down to TRIM0 by successive approximation: each trial lets the
+window of 64 oscillator cycles counts 2048 reference cycles on target. After a rising edge on start
+it sets the code from TRIM4 down to TRIM0 by successive approximation: each trial lets the
 oscillator settle for two cycles, counts one window, and keeps its bit while the oscillator still
 counts slow. A last window at the result gives the count of the lower neighbour, and the count of
 the code above it is the latest rejected trial. The two errors compare as
-(lower - 1024) (upper - 1024) against 2^20, which the logic builds by shift and add over ten
-reference cycles. The code with the smaller frequency error is held on trim with done high,
-after six windows, about 13 ms. The oscillator input passes a two-flop synchroniser. A count
+``(lower-1024)(upper-1024)`` against ``2^20``, which the logic builds by shift and add over ten
+reference cycles. The code with the smaller frequency error is held on trim with done high, after
+six windows of 66 oscillator cycles (two to settle, 64 counted), 396 cycles in all, which is 12 ms
+with the oscillator near 32.768 kHz. The oscillator input passes a two-flop synchroniser. A count
 that saturates, as from a stopped oscillator, ends its window as a slow code. The tester drives
-start on clk_ref, so start has no synchroniser. The code found is then written to the part's
-trim pins or fuses.
+start on clk_ref, so start has no synchroniser. The code found is then written to the part's trim
+pins or fuses.
 
 Pins
 ----
@@ -235,11 +236,11 @@ The drawn core alone has no DRC error in the kit's KLayout deck, matches its sch
 starts (core_start) in 219 to 262 us at tt, ss_cold and ff_hot over 0 and 70 C and 1.14 and
 1.26 V.
 
-Period jitter is an estimate, not a row: 0.057% rms of the period at mid code (model bench at
-tt, 27 C, 1.2 V). It is the white noise of one stage's starving current, from .noise at the
-oscillation frequency, integrated on the timing capacitors over a period. ngspice has no periodic
-noise analysis, so the estimate leaves out the switching stages' own noise and flicker noise
-below the oscillation frequency.
+Period jitter is an estimate, not a row: 0.057% rms of the period at mid code (model bench at tt,
+27 C, 1.2 V, in the sign-off run above). It is the white noise of one stage's starving current,
+from .noise at the oscillation frequency, integrated on the timing capacitors over a period.
+ngspice has no periodic noise analysis, so the estimate leaves out the switching stages' own noise
+and flicker noise below the oscillation frequency.
 
 The model
 ---------

@@ -70,9 +70,9 @@ by logic_bench. Our own script (layout/rules.py) finds
 no LU.b and no wide-metal spacing violation in the drawn core.
 
 The period jitter is an estimate from .noise, not a row: 0.057% rms of the period at mid code
-(model bench at tt). The datasheet (doc/datasheet.rst) gives the model's long records: the grid
-of every process, temperature, supply and code, the model against the extracted core at every
-drift point, and 300 mismatch samples.
+(model bench at tt in the CI runs above). The Padtick datasheet, in its section The model, gives
+the model's long records: the grid of every process, temperature, supply and code, the model
+against the extracted core at every drift point, and 300 mismatch samples.
 
 The whole CI run took 29 min 23 s of wall time and 2 h 53 min of CPU time (user and system)
 on commit c929718, and 26 min 5 s and 2 h 34 min on commit c2b16b0.
