@@ -44,6 +44,7 @@ tables: $(READY)
 	$(PYTHON) design/stack.py
 	$(PYTHON) design/delay.py
 	$(PYTHON) design/bias_checks.py
+	$(PYTHON) design/supply.py
 
 # each block's shortest bench at the crossings of the ranges, once, outside CI
 crossings: $(READY)

@@ -90,46 +90,51 @@ xmp2_63 NG PB S VDD sg13_lv_pmos w=2u l=10u
 xmp2_64 NG PB S VDD sg13_lv_pmos w=2u l=10u
 
 * stack, rail segment next to VDD
-* GA sits one long NMOS diode above VSS, so this drive follows VDD and sets the supply slope.
+* GA is a quarter of VDD from the divider below, so the drive VDD - GA - |VTp| carries only the
+* PMOS threshold. With GA one NMOS diode above VSS both thresholds added, the drive fell to 0.35 V
+* at ss and the supply slope reached 60 %/V there (the supply-slope analysis of design/supply.py).
+* Three devices in series average the width sigma. The rail and derived lengths set the supply
+* slope and, with the derived gate's diode, IOSC at code 16.
 * With the gate at VSS the segment leaks too much gate current at ff_hot.
-xmsa1 msa GA VDD VDD sg13_lv_pmos w=0.15u l=2.6u
-xmsa2 SM GA msa VDD sg13_lv_pmos w=0.15u l=2.6u
+xmsa1 msa_1 GA VDD VDD sg13_lv_pmos w=0.15u l=2.05u
+xmsa2 msa_2 GA msa_1 VDD sg13_lv_pmos w=0.15u l=2.05u
+xmsa3 SM GA msa_2 VDD sg13_lv_pmos w=0.15u l=2.05u
 
 * stack, derived segment
 * GB hangs a long PMOS diode below VDD, so this drive has no supply slope but follows the loop
 * current. The diode's length and the segments' length ratio set the temperature slope.
-* Both segments stay at minimum width for low gate current. They are split in two and four
+* Both segments stay at minimum width for low gate current. They are split in three and four
 * devices to average the width sigma. As single devices they doubled the stack's share of the
 * IOSC spread in design/bias_checks.py.
 * Sixteen 0.47 um devices gave millivolt nodes with femtofarads on them, and the whole
 * oscillator then crawled or stopped on a time step.
-xmsb1 msb_1 GB SM VDD sg13_lv_pmos w=0.15u l=2.49u
-xmsb2 msb_2 GB msb_1 VDD sg13_lv_pmos w=0.15u l=2.49u
-xmsb3 msb_3 GB msb_2 VDD sg13_lv_pmos w=0.15u l=2.49u
-xmsb4 S GB msb_3 VDD sg13_lv_pmos w=0.15u l=2.49u
+xmsb1 msb_1 GB SM VDD sg13_lv_pmos w=0.15u l=2.51u
+xmsb2 msb_2 GB msb_1 VDD sg13_lv_pmos w=0.15u l=2.51u
+xmsb3 msb_3 GB msb_2 VDD sg13_lv_pmos w=0.15u l=2.51u
+xmsb4 S GB msb_3 VDD sg13_lv_pmos w=0.15u l=2.51u
 
 * NMOS mirror
 * Long devices, so NG sits at 0.24 V (0.21 V at ff_hot), well above the 0.1 V that keeps
 * the weak-inversion diode saturated. Each side is two parallel halves of 1.4/216, drawn ABBA
 * about MNB. Halves of 0.35/108 carried the kit's width sigma and gave 2.95% IOSC spread over
 * 200 samples, against 2.0% now. The 1500 um2 of gate on NG is the loop's slow pole and puts
-* IOSC within 10% 220 to 265 us after the ramp starts (core_start, every corner). The
+* IOSC within 10% 248 to 330 us after the ramp starts (core_start, every corner). The
 * testbenches that measure frequency start from the operating point, so only start-up pays.
 xmn2a NG NG VSS VSS sg13_lv_nmos w=1.4u l=216u
 xmn2b NG NG VSS VSS sg13_lv_nmos w=1.4u l=216u
 xmn1a PB NG VSS VSS sg13_lv_nmos w=1.4u l=216u
 xmn1b PB NG VSS VSS sg13_lv_nmos w=1.4u l=216u
 
-* rail segment gate, half the loop current
-xmpa_1 GA PB VDD VDD sg13_lv_pmos w=2u l=10u
-xmpa_2 GA PB VDD VDD sg13_lv_pmos w=2u l=10u
-xmpa_3 GA PB VDD VDD sg13_lv_pmos w=2u l=10u
-xmpa_4 GA PB VDD VDD sg13_lv_pmos w=2u l=10u
-xmpa_5 GA PB VDD VDD sg13_lv_pmos w=2u l=10u
-xmpa_6 GA PB VDD VDD sg13_lv_pmos w=2u l=10u
-xmpa_7 GA PB VDD VDD sg13_lv_pmos w=2u l=10u
-xmpa_8 GA PB VDD VDD sg13_lv_pmos w=2u l=10u
-xmda GA GA VSS VSS sg13_lv_nmos w=0.15u l=130u
+* rail segment gate, a quarter of VDD
+* Four equal PMOS diodes in weak inversion, each in its own well tied to its source, share VDD
+* equally at any process and temperature. Their current runs free, 0.15 nA at ss_cold to 23 nA
+* at ff_hot, and at W/L 1/13 it stays 30 times the rail segment's gate current at ss_cold.
+* Longer devices let that gate current lift GA at ss. Wells on VDD gave the lower diodes body
+* effect, and the predicted supply slope reached 26.9 %/V at the worst process.
+xdv1 dv1 dv1 VDD VDD sg13_lv_pmos w=1u l=13u
+xdv2 dv2 dv2 dv1 dv1 sg13_lv_pmos w=1u l=13u
+xdv3 GA GA dv2 dv2 sg13_lv_pmos w=1u l=13u
+xdv4 VSS VSS GA GA sg13_lv_pmos w=1u l=13u
 
 * derived segment gate, half the loop current
 * MNB is one mirror half, so it matches the mirror in the layout. MDB is kept narrow because its

@@ -62,7 +62,7 @@ GROUPS = {
     "NMOS mirror": ("xmn1", "xmn2"),
     "stack, rail segment": ("xmsa",),
     "stack, derived segment": ("xmsb",),
-    "rail gate branch": ("xmpa", "xmda"),
+    "rail gate divider": ("xdv",),
     "derived gate branch": ("xmnb", "xmdb"),
     "trim units": ("xmb_", "xmu"),
 }

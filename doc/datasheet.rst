@@ -28,9 +28,12 @@ The bias is a PMOS beta multiplier. Its pair (16 units against 64 units of 2/10)
 inversion, so the voltage across the degeneration is Vt ln 4, about 36 mV at 27 C. The
 degeneration is a stack of minimum-width PMOS devices in triode, in two segments:
 
-* The rail segment (two devices of 0.15/2.6) is gated one long NMOS diode above VSS, so its drive
-  follows VDD and the loop current rises with the supply.
-* The derived segment (four devices of 0.15/2.49) is gated from a long PMOS diode that hangs below
+* The rail segment (three devices of 0.15/2.05) is gated at a quarter of VDD, from four equal
+  PMOS diodes of 1/13 in weak inversion, each in a well of its own tied to its source. Its drive
+  3/4 VDD - |VTp| follows the supply, so the loop current rises with VDD and cancels the ring's
+  own slowing, and it carries only the PMOS threshold, so that cancellation holds at every
+  process.
+* The derived segment (four devices of 0.15/2.51) is gated from a long PMOS diode that hangs below
   VDD and carries half the loop current. Its drive has no supply slope, and its temperature slope
   is set by the diode's length.
 
@@ -288,12 +291,14 @@ process with that corner's passives (model, from the grid).
 Layout and area
 ---------------
 
-The core is drawn by layout/ptk_core.py. Its PMOS units (the pair, the rail and start-up copies,
-the 28 base units and the five trim branches) form one array of 9 by 17 units of 2/10, each
-group placed by point symmetry about the centre, with the 1-unit branch at the centre and a ring
-of dummies around it. The NMOS mirror halves sit ABBA about MNB between dummies, the triode stack
+The core is drawn by layout/ptk_core.py. Its PMOS units (the pair, the start-up copy, the 28
+base units and the five trim branches) form one array of 9 by 17 units of 2/10, each group
+placed by point symmetry about the centre, with the 1-unit branch at the centre and a ring of
+dummies around it. The NMOS mirror halves sit ABBA about MNB between dummies, the triode stack
 lies in one row and one orientation beside the array, and the start-up device and its capacitor
-stand at the edge. Substrate ties run between the NMOS rows and a tie ring closes the core.
+stand at the edge. The rail gate's four PMOS diodes lie in one row along the top edge, each in
+a well of its own with its tie beside its source. Substrate ties run between the NMOS rows and
+a tie ring closes the core.
 
 .. image:: ptk_core_layout.png
    :width: 100%

@@ -87,8 +87,8 @@ reading of the plan added the cases at the end of the table.
        halves of 1.4/216 a side, interleaved in the layout) and the ring's units (2 um) are
        wider than the minimum. The triode stack is not: both segments stay at
        0.15 um to hold their gate current under 0.5% of the branch (finding 3), and each is
-       split into two and four series devices so that their width sigma averages.
-       ``design/bias_checks.py`` gives the stack 0.85% and 0.96% of IOSC's spread.
+       split into three and four series devices so that their width sigma averages.
+       ``design/bias_checks.py`` gives the two segments 0.68% and 1.05% of IOSC's spread.
      - sigma_untrimmed.
    * - 11
      - With the pair's bulk on the rail the loop sets Vt ln(K), not n Vt ln(K), across the
@@ -117,3 +117,67 @@ sourced by PMOS trim units, so the chain keeps its polarity and no port moves. T
 injects into the NMOS mirror's diode node. In this loop no node divides its error by ln(K), so
 its off current moves IOSC by (1 + 1/ln K) times its ratio to the loop current. At the 6.6 pA
 that ``design/bias_checks.py`` measures at ff_hot this is about 0.05%.
+
+Release 2
+---------
+
+The plan's release-2 part (enable, the supply slope, the whole macro drawn) had one more reading
+against the specification and release 1's netlists, by reading and arithmetic, hunting failures
+in ordinary operation, in mode changes and in the budgets. The plan was fixed accordingly and no
+limit was eased. The rows whose cover is not built yet stand in signoff/pending until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A ring node carries about 140 fF, so 2.3 fF of wiring moves the frequency 1.66%, all of
+       trim_span's margin at ss_cold (10.84% against 9%). Seven MIMs in a row with 20 to 40 um
+       of wire a node lower f by 2 to 4%, and trim_span fails once the ring is extracted.
+     - high
+     - The timing capacitor is resized from the extracted node, keeping code 16 where release 1
+       put it, and trim runs at ss_cold on the extracted ring before the wire estimates leave.
+     - To be covered by trim (span_pct) at ss_cold and function_tt on the drawn and extracted
+       ring and buffer, which are not drawn yet.
+   * - R2
+     - On enable with the rail settled, the 0.15/5 start-up device sees full drive at once and
+       pushes a few hundred nA into NG against a 23 nA loop until X crosses. IOSC overshoots
+       about fifteen-fold and OUT's first pulses are about 1 us, against a shortest pulse of 25%
+       of the period.
+     - high
+     - A kick limited to about the loop current, so the loop rises from below on enable as on
+       power-up.
+     - To be covered by the enable bench's shortest high and low pulse at OUT after EN rises,
+       at every corner; the enable mode is not built yet.
+   * - R3
+     - All seven ring nodes start low at power-up and float while disabled, so several edges
+       can run at once (a recorded three-edge start merged over five cycles, with pulses of
+       about 15% of the period). RDY alone does not keep that from OUT.
+     - high
+     - While RDY is low one device holds OSC at a rail, and RDY rises at least six stage delays
+       after IOSC returns; the ring gains RDY.
+     - To be covered by the shortest pulse at OUT after power-up (startup bench) and after
+       enable, at every corner; not built yet.
+   * - R4
+     - A transistor co-simulation of the whole 396-cycle trim search (12.1 ms) costs about 27
+       minutes of one thread, and with long EN pulses at five corners CI outgrows its time.
+     - medium
+     - The full search is a make target whose result is recorded in doc/. CI runs the same logic
+       with an 8-cycle window (a module parameter, 64 by default) at tt; the EN pulses are 1 us,
+       30 us and 1 ms, at tt, ss_cold and ff_hot only.
+     - To be covered by CI's wall and CPU time and the recorded full search; not built yet.
+   * - R5
+     - X is re-armed only by EN, and EN follows the always-on rail. In a dip below the loop's
+       headroom (about 0.6 V) EN stays high and X stays near the dipped rail plus a junction,
+       so on return the start-up has too little drive while a hold-node RDY reads ready, and
+       the loop regenerates from picoamps for milliseconds.
+     - medium
+     - RDY comes from a node that is high only while the loop carries current, and its fall
+       re-arms X.
+     - To be covered by the dip bench (1.2 to 0.5 V for 2 ms and back, EN high) at ss_cold and
+       ff_hot; not built yet.

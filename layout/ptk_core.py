@@ -6,13 +6,13 @@ import sys
 # kit devices, each drawn once by its PCell
 DEVICES = {
     "unit": ("pmos", "2u", "10u"),
-    "stack_a": ("pmos", "0.15u", "2.6u"),
-    "stack_b": ("pmos", "0.15u", "2.49u"),
+    "stack_a": ("pmos", "0.15u", "2.05u"),
+    "stack_b": ("pmos", "0.15u", "2.51u"),
     "start": ("pmos", "0.15u", "5u"),
     "hold": ("pmos", "0.15u", "2u"),
     "diode_b": ("pmos", "0.2u", "230u"),
     "mirror": ("nmos", "1.4u", "216u"),
-    "diode_a": ("nmos", "0.15u", "130u"),
+    "divider": ("pmos", "1u", "13u"),
     "switch": ("nmos", "0.15u", "0.5u"),
     "cap": ("cmim", "10u", "10u"),
 }
@@ -27,9 +27,9 @@ ROWS, COLUMNS = 9, 17
 PITCH_X, PITCH_Y = 11.0, 2.8
 TRACK_X0, TRACK_PITCH = 0.9, 0.5
 ARRAY_TIE = (ROWS + 2) * PITCH_Y + 0.5
-NET_ORDER = ["PB", "VDD", "S", "NG", "GA", "X", "IOSC", "D0", "D1", "D2", "D3", "D4"]
-GROUPS = {"mp1": 8, "mp2": 32, "mpa": 4, "mpx": 2, "base": 14, "b1": 1, "b2": 2, "b3": 4, "b4": 8}
-DRAIN = {"mp1": "PB", "mp2": "NG", "mpa": "GA", "mpx": "X", "base": "IOSC",
+NET_ORDER = ["PB", "VDD", "S", "NG", "X", "IOSC", "D0", "D1", "D2", "D3", "D4"]
+GROUPS = {"mp1": 8, "mp2": 32, "mpx": 2, "base": 14, "b1": 1, "b2": 2, "b3": 4, "b4": 8}
+DRAIN = {"mp1": "PB", "mp2": "NG", "mpx": "X", "base": "IOSC",
          "b0": "D0", "b1": "D1", "b2": "D2", "b3": "D3", "b4": "D4"}
 
 # M3 buses over the array, bottom up
@@ -37,8 +37,9 @@ BUSES = ["PB", "S", "NG", "GA", "X", "IOSC", "D4", "D3", "D2", "D1", "D0", "GB"]
 BUS_Y0, BUS_PITCH, BUS_WIDTH = 9.0, 0.8, 0.36
 
 # beside the array: triode stack, start-up device and its capacitor
-STACK_X0, STACK_PITCH, STACK_Y = 212.0, 4.0, 26.0
-START_X = 237.0
+STACK_X0, STACK_Y = 212.0, 26.0
+STACK_PITCH = {"stack_a": 3.45, "stack_b": 3.91}
+START_X = 238.5
 CAP_X, CAP_Y = 240.6, 1.0
 
 # above the array: the long PMOS diode and the holds, then the NMOS rows between substrate ties
@@ -49,8 +50,9 @@ LOWER_TIE = NWELL_TOP + 0.8
 MIRROR_Y, MIRROR_PITCH = LOWER_TIE + 1.0, 2.4
 MIRROR_WIRES = {"PB": 214.8, "NG": 215.4, "GB": 216.0}
 TOP_TIE = MIRROR_Y + 7 * MIRROR_PITCH
-DIODE_A_X, DIODE_A_Y = 114.0, TOP_TIE + 0.8
-LAST_TIE = DIODE_A_Y + 1.4
+DIVIDER_X0, DIVIDER_PITCH, DIVIDER_Y = 100.0, 18.0, TOP_TIE + 1.3
+DIVIDER_VDD_X, DIVIDER_GA_X = 96.0, 152.0
+LAST_TIE = DIVIDER_Y + 2.6
 SWITCH_Y = MIRROR_Y + 2.0
 RING = (-1.7, -2.4, 251.1, LAST_TIE + 1.7)
 NWELL_BOX = (-0.8, -1.5, 250.2, NWELL_TOP)
@@ -255,6 +257,7 @@ class Core:
         self.capacitor()
         self.upper_row()
         self.mirror()
+        self.divider()
         self.trim_switches()
         self.wells_and_ties()
         for net in BUSES:
@@ -305,18 +308,21 @@ class Core:
 
     def stack(self):
         """Triode stack in one row and one orientation, the start-up device beside it."""
-        names = ["stack_a"] * 2 + ["stack_b"] * 4
-        devices = [self.place(name, STACK_X0 + k * STACK_PITCH, STACK_Y) for k, name in enumerate(names)]
+        names = ["stack_a"] * 3 + ["stack_b"] * 4
+        devices, x = [], STACK_X0
+        for name in names:
+            devices.append(self.place(name, x, STACK_Y))
+            x += STACK_PITCH[name]
         pad = [self.gate(device, clear=True) for device in devices][0]
         for left, right in zip(devices, devices[1:]):
             self.rect(M1, left["drain"] - 0.08, left["strip"][0], right["source"] + 0.08, left["strip"][1])
-        self.rect(M1, devices[0]["gate"][0] + 0.1, pad - 0.13, devices[1]["gate"][1] - 0.1, pad + 0.13)
-        self.rect(M1, devices[2]["gate"][0] + 0.1, pad - 0.13, devices[5]["gate"][1] - 0.1, pad + 0.13)
+        for segment in (devices[:3], devices[3:]):
+            self.rect(M1, segment[0]["gate"][0] + 0.1, pad - 0.13, segment[-1]["gate"][1] - 0.1, pad + 0.13)
         self.rect(M1, devices[0]["source"] - 0.08, devices[0]["middle"], devices[0]["source"] + 0.08, ARRAY_TIE)
         self.drop("GA", STACK_X0 + 1.5, pad)
-        self.drop("GB", STACK_X0 + 2 * STACK_PITCH + 1.5, pad)
-        self.land(devices[5]["drain"], devices[5]["middle"])
-        self.drop("S", devices[5]["drain"], devices[5]["middle"])
+        self.drop("GB", devices[3]["gate"][0] + 1.2, pad)
+        self.land(devices[-1]["drain"], devices[-1]["middle"])
+        self.drop("S", devices[-1]["drain"], devices[-1]["middle"])
 
         start = self.place("start", START_X, STACK_Y)
         pad = self.gate(start, clear=True)
@@ -379,12 +385,34 @@ class Core:
         self.drop("NG", MIRROR_WIRES["NG"], *(straps["NG"] + pads))
         self.drop("GB", MIRROR_WIRES["GB"], self.diode_gate, *straps["GB"])
 
-        diode = self.place("diode_a", DIODE_A_X, DIODE_A_Y)
-        pad = self.gate(diode, clear=True)
-        self.rect(M1, diode["source"] - 0.08, pad - 0.13, diode["gate"][1] - 0.1, pad + 0.13)
-        self.rect(M1, diode["source"] - 0.08, diode["strip"][0], diode["source"] + 0.08, pad)
-        self.rect(M1, diode["drain"] - 0.08, TOP_TIE, diode["drain"] + 0.08, diode["strip"][1])
-        self.drop("GA", DIODE_A_X + 4.0, pad)
+
+    def divider(self):
+        """GA from four equal PMOS diodes in a row, each in a well of its own tied to its source."""
+        link = DIVIDER_Y - 0.35
+        devices = [self.place("divider", DIVIDER_X0 + DIVIDER_PITCH * k, DIVIDER_Y) for k in range(4)]
+        for k, device in enumerate(devices):
+            pad = self.gate(device, clear=True)
+            self.rect(M1, device["gate"][0] + 0.1, pad - 0.13, device["drain"] + 0.08, pad + 0.13)
+            implant = device["implant"]
+            tie = (implant[0] - 0.9, DIVIDER_Y, implant[0] - 0.3, DIVIDER_Y + 1.0)
+            self.tie(*tie, False)
+            self.rect(M1, tie[0] + 0.15, link - 0.13, tie[2] - 0.15, tie[3] - 0.15)
+            self.rect(M1, tie[0] + 0.15, link - 0.13, device["source"] + 0.08, link + 0.13)
+            self.rect(M1, device["source"] - 0.08, link - 0.13, device["source"] + 0.08, device["strip"][1])
+            self.rect(NWELL, tie[0] - 0.4, DIVIDER_Y - 0.4, implant[2] + 0.3, DIVIDER_Y + 1.4)
+            if k < 3:
+                following = devices[k + 1]["implant"][0] - 0.9
+                self.rect(M1, device["drain"] - 0.08, link - 0.13, device["drain"] + 0.08, pad)
+                self.rect(M1, device["drain"] - 0.08, link - 0.13, following + 0.3, link + 0.13)
+            else:
+                self.rect(M1, device["drain"] - 0.08, device["strip"][0], device["drain"] + 0.08, LAST_TIE)
+
+        # VDD from the array's upper well tie, GA down to its bus
+        self.vertical("VDD", DIVIDER_VDD_X, ARRAY_TIE, link)
+        self.via1(DIVIDER_VDD_X, ARRAY_TIE)
+        self.via1(DIVIDER_VDD_X, link)
+        self.rect(M1, DIVIDER_VDD_X - 0.18, link - 0.13, DIVIDER_X0, link + 0.13)
+        self.drop("GA", DIVIDER_GA_X, link)
 
     def trim_switches(self):
         """NMOS switch of each branch above its PMOS hold, with the trim pins."""
