@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from padtick import spice  # noqa: E402
 import delay  # noqa: E402
-from stack import nodeset, settle  # noqa: E402
+from stack import core_netlist as stack_netlist, nodeset, settle  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/core2/supply"
@@ -66,51 +66,31 @@ def core_netlist(bias, frozen=(), drives=None):
     if "mirror" in frozen:
         text = re.sub(r"^(xmn1\S*) PB ", r"\1 ND1 ", text, flags=re.M)
         extra += ["ehold_mirror PB ND1_offset VDD VSS 1", f"vhold_mirror ND1_offset ND1 dc {-NOMINAL}"]
-    text = text.replace(".ends ptk_bias", "\n".join(extra) + "\n.ends ptk_bias")
-    output = "iosc_held" if "trim" in frozen else "iosc"
-    held = (f"ehold_trim iosc_held trim_offset vdd 0 1\nvhold_trim trim_offset iosc dc {-NOMINAL}\n"
-            if "trim" in frozen else "")
-    trim = (ROOT / "cells/ptk_trim.spice").read_text()
-    return text + trim + f"""
-xbias vdd 0 pb ptk_bias
-xtrim vdd 0 pb vdd 0 0 0 0 {output} ptk_trim
-{held}vsense iosc diode 0
-xd11 diode diode d1a 0 sg13_lv_nmos w=2u l=10u
-xd12 d1a diode d1b 0 sg13_lv_nmos w=2u l=10u
-xd13 d1b diode 0 0 sg13_lv_nmos w=2u l=10u
-xd21 diode diode d2a 0 sg13_lv_nmos w=2u l=10u
-xd22 d2a diode d2b 0 sg13_lv_nmos w=2u l=10u
-xd23 d2b diode 0 0 sg13_lv_nmos w=2u l=10u
-xd31 diode diode d3a 0 sg13_lv_nmos w=2u l=10u
-xd32 d3a diode d3b 0 sg13_lv_nmos w=2u l=10u
-xd33 d3b diode 0 0 sg13_lv_nmos w=2u l=10u
-vdd vdd 0 {{vdd}}
-"""
+    netlist = stack_netlist(text.replace(".ends ptk_bias", "\n".join(extra) + "\n.ends ptk_bias"))
+    if "trim" in frozen:
+        netlist = netlist.replace(" iosc ptk_trim\n", " iosc_held ptk_trim\nehold_trim iosc_held trim_offset vdd 0 1\n"
+                                  f"vhold_trim trim_offset iosc dc {-NOMINAL}\n")
+    return netlist
+
+
+OP_FIGURES = {
+    "vsg_rail": "v(vdd) - v(xbias.ga)",
+    "vsg_derived": "v(vdd) - v(xbias.gb)",
+    "drop_rail": "v(vdd) - v(xbias.sm)",
+    "drop_derived": "v(xbias.sm) - v(xbias.s)",
+    "vth_rail": "abs(@n.xbias.xmsa1.nsg13_lv_pmos[vth])",
+    "vth_derived": "abs(@n.xbias.xmsb1.nsg13_lv_pmos[vth])",
+    "iosc": "vsense#branch",
+}
 
 
 def operating_point(bias, process, name):
     """Stack voltages, the rail segment's drive and threshold, and IOSC at 27 C, 1.2 V."""
     voltages = settle(process, bias, f"{name}_settle")
     deck = f"supply op {process}\n" + spice.header(process=process) + ".option method=gear reltol=1e-4\n"
-    deck += core_netlist(bias) + nodeset(voltages) + """.control
-op
-let vsg_rail = v(vdd) - v(xbias.ga)
-let vsg_derived = v(vdd) - v(xbias.gb)
-let drop_rail = v(vdd) - v(xbias.sm)
-let drop_derived = v(xbias.sm) - v(xbias.s)
-let vth_rail = abs(@n.xbias.xmsa1.nsg13_lv_pmos[vth])
-let vth_derived = abs(@n.xbias.xmsb1.nsg13_lv_pmos[vth])
-let current = vsense#branch
-echo vsg_rail = $&vsg_rail
-echo vsg_derived = $&vsg_derived
-echo drop_rail = $&drop_rail
-echo drop_derived = $&drop_derived
-echo vth_rail = $&vth_rail
-echo vth_derived = $&vth_derived
-echo iosc = $&current
-.endc
-.end
-"""
+    deck += core_netlist(bias) + nodeset(voltages) + ".control\nop\n"
+    deck += "".join(f"let {key} = {expression}\necho {key} = $&{key}\n" for key, expression in OP_FIGURES.items())
+    deck += ".endc\n.end\n"
     found = spice.values(spice.run(deck, RUNS / name, "op"))
     return found, voltages
 
