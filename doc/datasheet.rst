@@ -3,7 +3,7 @@ Padtick datasheet
 
 Padtick is a 32.768 kHz timebase for the always-on domain of a sensor hub on IHP SG13G2, in place
 of the watch crystal that clocks the hub's elapsed-time counter and wake-up timer. It runs from
-the always-on rail (1.14 to 1.26 V) on sg13_lv devices, draws about 280 nA with its output
+the always-on rail (1.14 to 1.26 V) on sg13_lv devices, draws about 270 nA with its output
 driving the counter input, and is trimmed once at 27 C and 1.2 V by a 5-bit code on pins. A
 small synchronous block, the trim-search logic, finds that code at test against a reference
 clock.
@@ -30,7 +30,7 @@ degeneration is a stack of minimum-width PMOS devices in triode, in two segments
 
 * The rail segment (three devices of 0.15/2.05) is gated at a quarter of VDD, from four equal
   PMOS diodes of 1/13 in weak inversion, each in a well of its own tied to its source. Its drive
-  3/4 VDD - |VTp| follows the supply, so the loop current rises with VDD and cancels the ring's
+  3/4 VDD - \|VTp\| follows the supply, so the loop current rises with VDD and cancels the ring's
   own slowing, and it carries only the PMOS threshold, so that cancellation holds at every
   process.
 * The derived segment (four devices of 0.15/2.51) is gated from a long PMOS diode that hangs below
@@ -44,8 +44,8 @@ into the mirror's diode node during the supply ramp and is turned off by a copy 
 current.
 
 The trim mirror copies the pair's reference unit: 28 base units are always on, and branches of 1,
-2, 4, 8 and 16 units join IOSC through NMOS switches driven by TRIM0 to TRIM4. IOSC is 65 nA
-at code 16 at tt. Code 0 gives 28/44 of that and code 31 gives 59/44.
+2, 4, 8 and 16 units join IOSC through NMOS switches driven by TRIM0 to TRIM4. IOSC is 64.5
+nA at code 16 at tt. Code 0 gives 28/44 of that and code 31 gives 59/44.
 
 The ring has seven stages. Each stage's pull-down is starved at IOSC and its pull-up at IOSC/2,
 from reference diodes built as 3 by 3 arrays of stage-size units, and each stage output carries a
@@ -121,10 +121,9 @@ Results
 -------
 
 The figures below come from CI's ``make test`` (``signoff run -j 8`` on signoff/ptk_core.toml and
-signoff/padtick.toml) on commits c2b16b0 and c929718, which gave the same figures, each on a clean
-clone with an empty HOME, on this machine's 8 cores. Both the drawn core and the whole oscillator
-are SIGNOFF PASS. The one row missed is the supply_sensitivity stretch row, which stands in
-signoff/pending.
+signoff/padtick.toml) on commit e929f67, on a clean clone with an empty HOME, on this machine's
+8 cores. Both the drawn core and the whole oscillator are SIGNOFF PASS, and every row of the
+specification is met.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +135,7 @@ signoff/pending.
      - From
    * - function_tt: frequency at code 16, tt
      - 31.13 to 34.41 kHz
-     - 33.853 kHz, 1.6% under the upper limit
+     - 33.518 kHz, 2.6% under the upper limit
      - tt
      - extracted
    * - function_corners: output swing
@@ -146,27 +145,27 @@ signoff/pending.
      - extracted
    * - trim_error: error at the best code, 27 C, 1.2 V
      - at most 2.5%
-     - 1.24%
-     - ff_hot
+     - 1.05%
+     - sf
      - extracted
    * - trim_error_mismatch: the same, worst of 30 samples
      - at most 2.5%
-     - 1.205%
-     - tt, sample 14
+     - 1.191%
+     - tt, sample 19
      - extracted
    * - trim_span: reach of codes 0 and 31 beyond 32.768 kHz
      - at least 9%
-     - 10.84%, 1.84 points over
+     - 18.41%, 9.41 points over
      - ss_cold
      - extracted
    * - trim_step: largest step between adjacent codes
      - at most 5%
-     - 3.81% (3.59 to 3.81% over the corners)
+     - 3.87% (3.54 to 3.87% over the corners)
      - ff_hot
      - model
    * - drift: error over 0 to 70 C and 1.14 to 1.26 V after trim
      - at most 10%
-     - 6.26%
+     - 3.05% (1.35 to 3.05% over the corners)
      - ss_cold
      - extracted
    * - drift_temp (stretch): error over 0 to 70 C at 1.2 V
@@ -176,22 +175,22 @@ signoff/pending.
      - extracted
    * - supply_sensitivity (stretch)
      - at most 40 %/V
-     - 60.4 %/V (missed), 2.3 to 23.4 %/V at the other corners
-     - ss_cold
+     - 12.5 %/V (tt 4.5, ss_cold 10.5, ff_hot 12.4, sf 12.5, fs 3.4)
+     - sf
      - extracted
    * - sigma_untrimmed: 1-sigma spread over mean, 30 samples
      - at most 3%
-     - 2.64%
+     - 2.40%
      - tt
      - extracted
    * - supply_current at the trimmed code, 30 fF load
      - at most 500 nA
-     - 281 nA
+     - 270 nA
      - tt
      - extracted
    * - duty cycle
      - 40 to 60%
-     - 48.9 to 51.5%
+     - 48.8 to 51.8%
      - ss_cold, 70 C, 1.14 V
      - extracted
    * - startup: first full-swing edge after a 100 us ramp
@@ -201,13 +200,13 @@ signoff/pending.
      - extracted
    * - bias_start: core alone, IOSC within 10% of its live level
      - at most 1000 us
-     - 264 us
-     - fs, 70 C, 1.14 V
+     - 330 us
+     - ss_cold, 70 C, 1.14 V
      - extracted
    * - model_agreement: model against the whole oscillator, code 16, 27 C, 1.2 V
      - at most 1.5%
-     - 0.024% (0.007% at tt)
-     - fs
+     - 0.074% (0.030% at tt)
+     - ss_cold
      - model and extracted
    * - logic_bench: failed checks of the search around the model's table
      - 0
@@ -236,10 +235,19 @@ signoff/pending.
      - layout
 
 The drawn core alone has no DRC error in the kit's KLayout deck, matches its schematic in LVS and
-starts (core_start) in 219 to 262 us at tt, ss_cold and ff_hot over 0 and 70 C and 1.14 and
+starts (core_start) in 248 to 330 us at tt, ss_cold and ff_hot over 0 and 70 C and 1.14 and
 1.26 V.
 
-Period jitter is an estimate, not a row: 0.057% rms of the period at mid code (model bench at tt,
+Release 1 missed the supply_sensitivity stretch row at ss_cold, 60.4 %/V against 40 %/V, with 2.3
+to 23.4 %/V at the other corners (sign-off runs on commits c2b16b0 and c929718). Its rail
+segment's gate sat one NMOS diode above VSS, so the drive carried both thresholds and fell to
+0.35 V at ss. The gate now sits at a quarter of VDD on four PMOS diodes, whose drive carries only
+\|VTp\|; design/supply.py gives the analysis, the split of IOSC's supply slope into its parts at each
+process, and the reasons for this choice over a smaller rail share or a held ring rail. The same
+change took drift from 6.26% to 3.05%, trim_span from 10.84% to 18.41% and the supply current from
+281 nA to 270 nA.
+
+Period jitter is an estimate, not a row: 0.058% rms of the period at mid code (model bench at tt,
 27 C, 1.2 V, in the sign-off run above). It is the white noise of one stage's starving current,
 from .noise at the oscillation frequency, integrated on the timing capacitors over a period.
 ngspice has no periodic noise analysis, so the estimate leaves out the switching stages' own noise
@@ -259,8 +267,9 @@ frequency error against 32.768 kHz.
 The model bench (``model`` in signoff/padtick.toml) characterises the blocks at the sign-off
 corner, gives the largest step between adjacent codes (trim_step) and compares the model at
 code 16 with one whole-oscillator transient on the extracted core (model_agreement). Three
-records take too long for CI. Each is a make target that writes a generated table, from the
-same netlists (cells and layout at commit 830987c; the cells have not changed since):
+records take too long for CI. Each is a make target that writes a generated table. The records
+below were made on release 1's netlists (cells and layout at commit 830987c). The rail segment's
+gate has changed since, so they describe release 1's core and are not yet made again on this one:
 
 * ``make model-grid``, doc/model_grid.txt: every process at 0, 27 and 70 C and 1.14, 1.2 and
   1.26 V, all 32 codes. All 45 points ran; the largest code step is 3.54 to 3.87% and the
@@ -276,7 +285,8 @@ same netlists (cells and layout at commit 830987c; the cells have not changed si
 
 The records run the blocks under the project's own ngspice header (padtick/spice.py), which
 leaves ngspice's reltol at its default where the sign-off header sets 1e-4. IOSC at code 16 at
-tt reads 65.06 nA in the records against 65.00 nA in the sign-off run's model bench.
+tt read 65.06 nA in the records against 65.00 nA in release 1's sign-off model bench (commit
+c929718).
 
 .. image:: model_temperature.png
    :width: 80%
@@ -286,7 +296,7 @@ tt reads 65.06 nA in the records against 65.00 nA in the sign-off run's model be
 
 Frequency against temperature at 1.2 V at the code the model picks at 27 C (model lines,
 extracted-core points from the record), and frequency against code at 27 C and 1.2 V at each
-process with that corner's passives (model, from the grid).
+process with that corner's passives (model, from the grid), both of release 1's core.
 
 Layout and area
 ---------------
@@ -303,10 +313,10 @@ a tie ring closes the core.
 .. image:: ptk_core_layout.png
    :width: 100%
 
-The drawn core measures 14699 um2 (ptk_core.area_um2 of the sign-off run above). The ring and
+The drawn core measures 15129 um2 (ptk_core.area_um2 of the sign-off run above). The ring and
 buffer are not drawn. They hold 810 um2 and 47 um2 of gate, and the ring's seven MIM capacitors
 (80 um2 each) go over its devices, so we estimate them near 3000 um2 and the whole oscillator
-near 17700 um2. That is an estimate, not a measured area.
+near 18100 um2. That is an estimate, not a measured area.
 
 The trim-search logic, routed by the stock flow at 45% core utilisation inside the platform's
 power ring, is 188.4 by 188.4 um (722 cells, 10696 um2 of cells, from the flow's final report
@@ -315,5 +325,8 @@ in the sign-off run above).
 Open items
 ----------
 
-signoff/pending, which CI prints, holds one row: the supply_sensitivity stretch miss at ss_cold,
-where IOSC's supply slope (+154 %/V) outweighs the ring's (-93 %/V). Every other row is met.
+Every row of the specification is met. signoff/pending, which CI prints, lists what release 2
+has not built yet: the ring and buffer drawn as one cell (ptk_osc) with its row osc_alone_duty,
+the whole macro with its LEF and its row macro_startup, the enable mode with its benches and
+fault, a planted layout fault in ptk_osc, and the trim search on transistors. The model's long
+records above are release 1's and are to be made again on the present core.

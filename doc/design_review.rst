@@ -103,13 +103,17 @@ reading of the plan added the cases at the end of the table.
      - high
      - The derived segment's gate hangs a long PMOS diode below VDD and carries half the loop
        current, so its drive has a slope of its own that the diode length sets. The length
-       ratio of the two segments then sets the supply slope.
+       ratio of the two segments then sets the supply slope. The rail segment's gate sits at a
+       quarter of VDD on four equal PMOS diodes, so its drive carries only \|VTp\| and the supply
+       slope holds at every process.
      - ``design/stack.py`` (IOSC against temperature for three diode lengths, and both slopes
-       at every process corner); drift, drift_temp and supply_sensitivity at every corner. The
-       sign-off run on commit 18abb07 (extracted core) gives drift of 6.26% at worst (ss_cold),
-       so the case no longer fails. The supply slope still spreads over the corners
-       (supply_sensitivity 60.4 %/V at ss_cold against the stretch 40 %/V, 2.3 to 23.4 %/V
-       elsewhere).
+       at every process corner); drift, drift_temp and supply_sensitivity at every corner.
+       Release 1 met drift (6.26% at worst, ss_cold, sign-off run on commit 18abb07), but its
+       supply slope spread over the corners: supply_sensitivity 60.4 %/V at ss_cold against
+       the stretch 40 %/V, 2.3 to 23.4 %/V elsewhere, because the rail segment's drive carried
+       both thresholds. With its gate at a quarter of VDD (``design/supply.py``, which splits
+       IOSC's supply slope into its parts at each process) the CI run on commit e929f67 gives
+       supply_sensitivity 3.4 to 12.5 %/V and drift 1.35 to 3.05% over the corners.
 
 Two changes since the review touch the plan. The pair and the triode stack are PMOS, because an
 NMOS stack leaked through its gates even at low drive at ff_hot (finding 3). IOSC is still

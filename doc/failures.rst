@@ -25,11 +25,11 @@ Three stacked NMOS diodes for the rail segment's gate
 
 One NMOS diode for the rail segment's gate spread the supply slope
    Release 1 gated the rail segment one long NMOS diode above VSS, so its drive
-   VDD - VGSn - |VTp| carried both thresholds: 0.354 V at ss against 0.585 V at ff (27 C,
+   VDD - VGSn - \|VTp\| carried both thresholds: 0.354 V at ss against 0.585 V at ff (27 C,
    1.2 V). The rail's share of IOSC's supply slope goes as the inverse, and supply_sensitivity
    reached 60.4 %/V at ss_cold against 2.3 to 23.4 %/V at the other corners (sign-off runs on
    commits c2b16b0 and c929718). The gate now sits at a quarter of VDD on four equal PMOS
-   diodes, so the drive carries only |VTp| (the supply-slope analysis of design/supply.py).
+   diodes, so the drive carries only \|VTp\| (the supply-slope analysis of design/supply.py).
    A first cut of that divider had all four wells on VDD: the lower diodes then carried body
    effect and took less than their quarter, so GA moved with process, and design/supply.py,
    run on that variant, predicted 26.9 %/V at the worst process. Each diode now has a well of

@@ -27,28 +27,27 @@ restores full swing and drives the counter input (30 fF).
 ## Results
 
 The figures below come from CI's `make test` (`signoff run -j 8` on signoff/ptk_core.toml and
-signoff/padtick.toml) on commits c2b16b0 and c929718, which gave the same figures, each on a clean
-clone with an empty HOME, on this machine's 8 cores. Both the drawn core and the whole oscillator
-are SIGNOFF PASS. The one row missed is the supply_sensitivity stretch row, which stands in
-signoff/pending.
+signoff/padtick.toml) on commit e929f67, on a clean clone with an empty HOME, on this machine's 8
+cores. Both the drawn core and the whole oscillator are SIGNOFF PASS, and every row of the
+specification is met. signoff/pending lists only what release 2 has not built yet.
 
 | Row | Limit | Result | Worst at | From |
 |---|---|---|---|---|
-| function_tt: frequency at code 16, tt | 31.13 to 34.41 kHz | 33.853 kHz, 1.6% under the upper limit | tt | extracted |
+| function_tt: frequency at code 16, tt | 31.13 to 34.41 kHz | 33.518 kHz, 2.6% under the upper limit | tt | extracted |
 | function_corners: output swing | at least 95% | 99.997% | ff_hot, 70 C, 1.14 V | extracted |
-| trim_error: error at the best code, 27 C, 1.2 V | at most 2.5% | 1.24% | ff_hot | extracted |
-| trim_error_mismatch: the same, worst of 30 samples | at most 2.5% | 1.205% | tt, sample 14 | extracted |
-| trim_span: reach of codes 0 and 31 beyond 32.768 kHz | at least 9% | 10.84%, 1.84 points over | ss_cold | extracted |
-| trim_step: largest step between adjacent codes | at most 5% | 3.81% (3.59 to 3.81% over the corners) | ff_hot | model |
-| drift: error over 0 to 70 C and 1.14 to 1.26 V after trim | at most 10% | 6.26% | ss_cold | extracted |
+| trim_error: error at the best code, 27 C, 1.2 V | at most 2.5% | 1.05% | sf | extracted |
+| trim_error_mismatch: the same, worst of 30 samples | at most 2.5% | 1.191% | tt, sample 19 | extracted |
+| trim_span: reach of codes 0 and 31 beyond 32.768 kHz | at least 9% | 18.41%, 9.41 points over | ss_cold | extracted |
+| trim_step: largest step between adjacent codes | at most 5% | 3.87% (3.54 to 3.87% over the corners) | ff_hot | model |
+| drift: error over 0 to 70 C and 1.14 to 1.26 V after trim | at most 10% | 3.05% (1.35 to 3.05% over the corners) | ss_cold | extracted |
 | drift_temp (stretch): error over 0 to 70 C at 1.2 V | at most 6% | 2.80% | ss_cold | extracted |
-| supply_sensitivity (stretch) | at most 40 %/V | 60.4 %/V (missed), 2.3 to 23.4 %/V at the other corners | ss_cold | extracted |
-| sigma_untrimmed: 1-sigma spread over mean, 30 samples | at most 3% | 2.64% | tt | extracted |
-| supply_current at the trimmed code, 30 fF load | at most 500 nA | 281 nA | tt | extracted |
-| duty cycle | 40 to 60% | 48.9 to 51.5% | ss_cold, 70 C, 1.14 V | extracted |
+| supply_sensitivity (stretch) | at most 40 %/V | 12.5 %/V (tt 4.5, ss_cold 10.5, ff_hot 12.4, sf 12.5, fs 3.4) | sf | extracted |
+| sigma_untrimmed: 1-sigma spread over mean, 30 samples | at most 3% | 2.40% | tt | extracted |
+| supply_current at the trimmed code, 30 fF load | at most 500 nA | 270 nA | tt | extracted |
+| duty cycle | 40 to 60% | 48.8 to 51.8% | ss_cold, 70 C, 1.14 V | extracted |
 | startup: first full-swing edge after a 100 us ramp | at most 1000 us | 95 us | ss_cold, 0 C, 1.14 V | extracted |
-| bias_start: core alone, IOSC within 10% of its live level | at most 1000 us | 264 us | fs, 70 C, 1.14 V | extracted |
-| model_agreement: model against the whole oscillator, code 16, 27 C, 1.2 V | at most 1.5% | 0.024% (0.007% at tt) | fs | model and extracted |
+| bias_start: core alone, IOSC within 10% of its live level | at most 1000 us | 330 us | ss_cold, 70 C, 1.14 V | extracted |
+| model_agreement: model against the whole oscillator, code 16, 27 C, 1.2 V | at most 1.5% | 0.074% (0.030% at tt) | ss_cold | model and extracted |
 | logic_bench: failed checks of the search around the model's table | 0 | 0 of 81 cases (75 from the model's records, 6 directed), no tie |  | RTL |
 | logic_reset: outputs unknown after reset | 0 | 0 in 333 samples |  | RTL |
 | logic_slack_slow: worst slack, 5% derate | at least 0 ns | 0.460 ns (hold; setup 761 ns) | slow, 1.08 V, 125 C | layout |
@@ -60,9 +59,16 @@ as schematic netlists with the kit's estimated wire loads; model is padtick/mode
 parameters from block simulations of those netlists at the row's corner; RTL is the trim-search
 logic in Icarus Verilog; layout is that logic routed by the kit's stock OpenROAD flow.
 
+Release 1 missed the supply_sensitivity stretch row at ss_cold (60.4 %/V; 2.3 to 23.4 %/V at the
+other corners, sign-off runs on commits c2b16b0 and c929718), because the rail segment's gate sat
+one NMOS diode above VSS and its drive carried both thresholds. The gate now sits at a quarter of
+VDD on four PMOS diodes; the supply-slope summary that design/supply.py writes gives the analysis
+behind that choice. The same change took drift from 6.26% to 3.05%, trim_span from 10.84% to
+18.41% and the supply current from 281 nA to 270 nA.
+
 The drawn core (signoff/ptk_core.toml) has no DRC error in the kit's KLayout deck and matches its
-schematic in LVS (176 devices, 8 ports). It measures 14699 um2 (ptk_core.area_um2) and carries
-1.6 pF of wiring capacitance. Its own core_start row gives 219 to 262 us at tt, ss_cold and
+schematic in LVS (172 devices, 8 ports). It measures 15129 um2 (ptk_core.area_um2) and carries
+1.5 pF of wiring capacitance. Its own core_start row gives 248 to 330 us at tt, ss_cold and
 ff_hot over 0 and 70 C and 1.14 and 1.26 V. Every planted fault is caught: fault_startup (the
 start-up hold capacitor returned to VDD) by core_start, fault_layout (trim bit 3 wired to the
 bit-4 branch) by LVS, fault_model (the 16-unit trim branch drawn with bit 3's eight units) by
@@ -70,13 +76,14 @@ trim_step, and fault_logic (the neighbours weighed by period error instead of fr
 by logic_bench. Our own script (layout/rules.py) finds
 no LU.b and no wide-metal spacing violation in the drawn core.
 
-The period jitter is an estimate from .noise, not a row: 0.057% rms of the period at mid code
-(model bench at tt in the CI runs above). The Padtick datasheet, in its section The model, gives
+The period jitter is an estimate from .noise, not a row: 0.058% rms of the period at mid code
+(model bench at tt in the CI run above). The Padtick datasheet, in its section The model, gives
 the model's long records: the grid of every process, temperature, supply and code, the model
-against the extracted core at every drift point, and 300 mismatch samples.
+against the extracted core at every drift point, and 300 mismatch samples. Those records, and
+the plot below, were made on release 1's core and are not yet made again on this one.
 
-The whole CI run took 29 min 23 s of wall time and 2 h 53 min of CPU time (user and system)
-on commit c929718, and 26 min 5 s and 2 h 34 min on commit c2b16b0.
+The whole CI run took 28 min 15 s of wall time and 2 h 42 min of CPU time (user and system) on commit
+e929f67.
 
 ![Frequency against temperature at the trimmed code](doc/model_temperature.png)
 
