@@ -117,8 +117,8 @@ xmsb4 S GB msb_3 VDD sg13_lv_pmos w=0.15u l=2.51u
 * Long devices, so NG sits at 0.24 V (0.21 V at ff_hot), well above the 0.1 V that keeps
 * the weak-inversion diode saturated. Each side is two parallel halves of 1.4/216, drawn ABBA
 * about MNB. Halves of 0.35/108 carried the kit's width sigma and gave 2.95% IOSC spread over
-* 200 samples, against 2.0% now. The 1500 um2 of gate on NG is the loop's slow pole and puts
-* IOSC within 10% 248 to 330 us after the ramp starts (core_start, every corner). The
+* 200 samples, against 2.0% with these halves in release 1's loop. The 1500 um2 of gate on NG is the loop's slow pole and puts
+* IOSC within 10% 248 to 330 us after the ramp starts (bias_start, every corner). The
 * testbenches that measure frequency start from the operating point, so only start-up pays.
 xmn2a NG NG VSS VSS sg13_lv_nmos w=1.4u l=216u
 xmn2b NG NG VSS VSS sg13_lv_nmos w=1.4u l=216u
@@ -128,9 +128,11 @@ xmn1b PB NG VSS VSS sg13_lv_nmos w=1.4u l=216u
 * rail segment gate, a quarter of VDD
 * Four equal PMOS diodes in weak inversion, each in its own well tied to its source, share VDD
 * equally at any process and temperature. Their current runs free, 0.15 nA at ss_cold to 23 nA
-* at ff_hot, and at W/L 1/13 it stays 30 times the rail segment's gate current at ss_cold.
+* at ff_hot, and at W/L 1/13 it stays 30 times the rail segment's gate current at ss_cold
+* (design/bias_checks.py).
 * Longer devices let that gate current lift GA at ss. Wells on VDD gave the lower diodes body
-* effect, and the predicted supply slope reached 26.9 %/V at the worst process.
+* effect: GA rose to 0.37 V, the rail drive lost 70 mV at ss, and the predicted supply slope
+* there rose from 10.9 to 27.5 %/V (design/supply.py --bias on that variant).
 xdv1 dv1 dv1 VDD VDD sg13_lv_pmos w=1u l=13u
 xdv2 dv2 dv2 dv1 dv1 sg13_lv_pmos w=1u l=13u
 xdv3 GA GA dv2 dv2 sg13_lv_pmos w=1u l=13u

@@ -19,14 +19,16 @@ SEEDS = range(1, 21)
 
 
 def probed_bias():
-    """The bias cell with ammeters on the stack gates, the stack's rail end and the start-up drain."""
+    """The bias cell with ammeters on the stack gates, the stack's rail end, the start-up drain
+    and the rail gate's divider."""
     text = (ROOT / "cells/ptk_bias.spice").read_text()
     text = re.sub(r"^(xmsa\d* \S+) GA (VDD) ", r"\1 GA_stack VDD_stack ", text, flags=re.M)
     text = re.sub(r"^(xmsa\d* \S+) GA ", r"\1 GA_stack ", text, flags=re.M)
     text = re.sub(r"^(xmsb\d* \S+) GB ", r"\1 GB_stack ", text, flags=re.M)
     text = re.sub(r"^xms NG ", "xms NG_startup ", text, flags=re.M)
+    text = re.sub(r"^(xdv1 \S+ \S+) VDD VDD ", r"\1 VDD_divider VDD_divider ", text, flags=re.M)
     probes = ("vgate_a GA GA_stack 0\nvgate_b GB GB_stack 0\nvbranch VDD VDD_stack 0\n"
-              "vstartup NG_startup NG 0\n.ends ptk_bias")
+              "vstartup NG_startup NG 0\nvdivider VDD VDD_divider 0\n.ends ptk_bias")
     return text.replace(".ends ptk_bias", probes)
 
 
@@ -40,6 +42,9 @@ let gate = abs(i(v.xbias.vgate_a)) + abs(i(v.xbias.vgate_b))
 let branch = abs(i(v.xbias.vbranch))
 let ratio = 100 * gate / branch
 let startup = i(v.xbias.vstartup)
+let rail_gate = abs(i(v.xbias.vgate_a))
+let divider = abs(i(v.xbias.vdivider))
+let ga_share = v(xbias.ga) / v(vdd)
 let iosc = vsense#branch
 let supply = -vdd#branch - iosc
 echo supply_na = $&supply
@@ -47,12 +52,16 @@ echo stack_gate_na = $&gate
 echo stack_branch_na = $&branch
 echo gate_ratio_pct = $&ratio
 echo startup_off_na = $&startup
+echo rail_gate_na = $&rail_gate
+echo divider_na = $&divider
+echo ga_share = $&ga_share
 echo iosc_na = $&iosc
 .endc
 .end
 """
     found = spice.values(spice.run(deck, RUNS, corner))
-    for key in ("stack_gate_na", "stack_branch_na", "startup_off_na", "iosc_na", "supply_na"):
+    for key in ("stack_gate_na", "stack_branch_na", "startup_off_na", "iosc_na", "supply_na",
+                "rail_gate_na", "divider_na"):
         found[key] *= 1e9
     return found
 
@@ -91,6 +100,7 @@ def main():
     RUNS.mkdir(parents=True, exist_ok=True)
     found = leakage("ff_hot")
     typical = leakage("tt")
+    cold = leakage("ss_cold")
     start = nodeset(settle("tt", name="checks_tt_mismatch"))
     with ThreadPoolExecutor(2) as pool:
         currents = np.array(list(pool.map(lambda seed: sample(seed, seeds=start), SEEDS))) * 1e9
@@ -114,6 +124,11 @@ def main():
              f"IOSC                     {typical['iosc_na']:.2f} nA",
              f"bias and start-up supply {typical['supply_na']:.2f} nA  (budget 80 nA)",
              "",
+             "rail gate divider: its current, over the rail segment's gate current, and GA over VDD",
+             "corner   divider_nA  over_gate  GA/VDD"]
+    lines += [f"{name:<8} {point['divider_na']:10.3f}  {point['divider_na'] / point['rail_gate_na']:9.0f}  "
+              f"{point['ga_share']:6.4f}" for name, point in (("ss_cold", cold), ("tt", typical), ("ff_hot", found))]
+    lines += ["",
              f"tt, 27 C, 1.2 V, code 16, seeds {SEEDS.start} to {SEEDS.stop - 1}",
              f"IOSC mean                {currents.mean():.2f} nA",
              f"IOSC 1-sigma             {sigma:.2f} %",

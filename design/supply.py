@@ -242,8 +242,9 @@ The choice
 
 (c) A ring whose stage rail is held by the bias removes the ring's own slope, but that slope
 is what cancels most of IOSC's: with it gone the oscillator's slope would be IOSC's, up to
-{held_ring:+.1f} %/V, unless IOSC were made flat as well. It also costs the rail a follower's
-drop that the ring, which needs VGSn + VSGp, does not have at ss_cold and 1.14 V.
+{held_ring:+.1f} %/V, unless IOSC were made flat as well. A held rail would also take a
+follower's drop out of 1.14 V from a stage that needs VGSn + VSGp; this summary does not size
+that headroom.
 
 (b) A larger overdrive at a smaller rail share scales the rail part by about the same factor at
 every process, since both thresholds stay in the drive. The best single factor on release 1's
@@ -276,7 +277,8 @@ def main():
         results = {}
         if not args.no_release_1:
             results["release_1"] = analyse("release_1", release_1_bias(), pool)
-        results["now"] = analyse("now", bias, pool)
+        label = args.bias or "now"
+        results[label] = analyse(Path(label).stem, bias, pool)
     text = "".join("\n".join(table(label, splits, rings)) + "\n\n" for label, (splits, rings) in results.items())
     if not args.bias and not args.no_release_1:
         text += summary(results)

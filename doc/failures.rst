@@ -31,9 +31,10 @@ One NMOS diode for the rail segment's gate spread the supply slope
    commits c2b16b0 and c929718). The gate now sits at a quarter of VDD on four equal PMOS
    diodes, so the drive carries only \|VTp\| (the supply-slope analysis of design/supply.py).
    A first cut of that divider had all four wells on VDD: the lower diodes then carried body
-   effect and took less than their quarter, so GA moved with process, and design/supply.py,
-   run on that variant, predicted 26.9 %/V at the worst process. Each diode now has a well of
-   its own tied to its source.
+   effect and took more than their quarter, so GA sat near 0.37 V rather than 0.30 V and the
+   rail drive's overdrive fell to 0.41 V at ss (0.48 V with a well a diode). ``design/supply.py
+   --bias`` on that variant, with today's stack lengths, predicts 27.5 %/V at ss against
+   10.9 %/V with wells of their own. Each diode now has a well of its own tied to its source.
 
 Gate-switched trim was not monotonic at ff_hot
    Code 15 gave more current than code 16. The off units' gates, parked at VDD, tunnelled into
