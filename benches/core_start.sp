@@ -19,10 +19,12 @@ rtrim2 0 trim2 1k
 rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
 
-xcore vdd 0 trim4 trim3 trim2 trim1 trim0 iosc ptk_core
+ren high en 1k
+xcore vdd 0 en trim4 trim3 trim2 trim1 trim0 iosc rdy ptk_core
+crdy rdy 0 10f
 
 * PB near its live level, so that the op lands in the live state and not at zero current
-.nodeset v(xcore.pb)={vdd - 0.25}
+.nodeset v(xcore.pb)={vdd - 0.25} v(xcore.xbias.x)={vdd} v(xcore.xbias.d)={vdd}
 
 * ring reference diode, 3 by 3 units of 2/10 diode-connected
 vsense iosc diode 0

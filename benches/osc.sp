@@ -13,7 +13,10 @@ rtrim2 0 trim2 1k
 rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
 
-xdut vdd 0 trim4 trim3 trim2 trim1 trim0 out padtick
+* enabled by the hub through its driver's resistance
+ren vdd en 1k
+
+xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out padtick
 
 * counter input
 cload out 0 30f
@@ -26,6 +29,7 @@ cload out 0 30f
 * live levels, because the operating point with the ring held at its rails failed now and then
 * without them (at ss, 0 C, 1.2 V on the extracted core with PB alone).
 .nodeset v(xdut.xcore.pb)={vdd - 0.3} v(xdut.iosc)=0.2 v(xdut.vbn)=0.2 v(xdut.vbp)={vdd - 0.45}
++ v(xdut.xcore.xbias.x)={vdd} v(xdut.xcore.xbias.d)={vdd}
 .ic v(xdut.osc)=0 v(xdut.xring.n1)={vdd} v(xdut.xring.n2)=0 v(xdut.xring.n3)={vdd}
 + v(xdut.xring.n4)=0 v(xdut.xring.n5)={vdd} v(xdut.xring.n6)=0
 

@@ -11,7 +11,9 @@ rtrim2 0 trim2 1k
 rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
 
-xdut vdd 0 trim4 trim3 trim2 trim1 trim0 out padtick
+ren vdd en 1k
+
+xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out padtick
 cload out 0 30f
 
 .option method=gear reltol=1e-4

@@ -1,6 +1,6 @@
 * Temperature-compensated bias: PMOS beta multiplier with a two-segment triode stack
 
-.subckt ptk_bias VDD VSS PB
+.subckt ptk_bias VDD VSS EN PB RDY ENB
 
 * pair, 1 : 4, weak inversion
 * MP1 is sixteen trim units, so the trim array copies PB at the unit ratio.
@@ -136,7 +136,8 @@ xmn1b PB NG VSS VSS sg13_lv_nmos w=1.4u l=216u
 xdv1 dv1 dv1 VDD VDD sg13_lv_pmos w=1u l=13u
 xdv2 dv2 dv2 dv1 dv1 sg13_lv_pmos w=1u l=13u
 xdv3 GA GA dv2 dv2 sg13_lv_pmos w=1u l=13u
-xdv4 VSS VSS GA GA sg13_lv_pmos w=1u l=13u
+xdv4 dvb dvb GA GA sg13_lv_pmos w=1u l=13u
+xdvs dvb EN VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 
 * derived segment gate, half the loop current
 * MNB is one mirror half, so it matches the mirror in the layout. MDB is kept narrow because its
@@ -145,14 +146,40 @@ xmnb GB NG VSS VSS sg13_lv_nmos w=1.4u l=216u
 xmdb GB GB VDD VDD sg13_lv_pmos w=0.2u l=230u
 
 * start-up
-* XCX holds X low through the supply ramp, so MS drives current into NG until the loop runs
-* and MPX pulls X to VDD. MS then sits at zero VSG. A short MS fires early in the ramp, so the
-* loop overshoots less and settles sooner than with a weak, late kick.
-xms NG X VDD VDD sg13_lv_pmos w=0.15u l=5u
+xmss ms_s ENB VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+xmsl_1 ms_m VSS ms_s VDD sg13_lv_pmos w=0.15u l=150u
+xmsl_2 ms_l VSS ms_m VDD sg13_lv_pmos w=0.15u l=150u
+xms NG X ms_l VDD sg13_lv_pmos w=0.15u l=5u
 xmpx_1 X PB VDD VDD sg13_lv_pmos w=2u l=10u
 xmpx_2 X PB VDD VDD sg13_lv_pmos w=2u l=10u
 xmpx_3 X PB VDD VDD sg13_lv_pmos w=2u l=10u
 xmpx_4 X PB VDD VDD sg13_lv_pmos w=2u l=10u
+xmpx_5 X PB VDD VDD sg13_lv_pmos w=2u l=10u
+xmpx_6 X PB VDD VDD sg13_lv_pmos w=2u l=10u
+xmpx_7 X PB VDD VDD sg13_lv_pmos w=2u l=10u
+xmpx_8 X PB VDD VDD sg13_lv_pmos w=2u l=10u
 xcx X VSS cap_cmim w=10u l=10u
+xxr X ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+
+* power-down
+xeni_p ENB EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+xeni_n ENB EN VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+xpbo PB EN VDD VDD sg13_lv_pmos w=0.3u l=1u
+
+* ready
+xxi_p XB X VDD VDD sg13_lv_pmos w=2u l=0.5u
+xxi_n XB X VSS VSS sg13_lv_nmos w=0.15u l=20u
+xmpd_1 D PB VDD VDD sg13_lv_pmos w=2u l=10u
+xmpd_2 D PB VDD VDD sg13_lv_pmos w=2u l=10u
+xmpd_3 D PB VDD VDD sg13_lv_pmos w=2u l=10u
+xmpd_4 D PB VDD VDD sg13_lv_pmos w=2u l=10u
+xcd D VSS cap_cmim w=12u l=12u
+xdr D XB VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+xdi_p DB D VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+xdi_n DB D VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+xrp1 rdy_p ENB VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+xrp2 RDY DB rdy_p VDD sg13_lv_pmos w=0.3u l=0.5u
+xrn1 RDY ENB VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+xrn2 RDY DB VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 
 .ends ptk_bias

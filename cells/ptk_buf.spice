@@ -1,5 +1,5 @@
 * ptk_buf: ring-node buffer to full swing, drives the counter input
-.subckt ptk_buf VDD VSS IN VBN VBP OUT
+.subckt ptk_buf VDD VSS IN VBN VBP RDY OUT
 
 * Starved input stage, pull-down IOSC and pull-up IOSC / 2 from one unit each of the ring's own
 * sizes. It trips where the deciding NMOS carries IOSC / 2, low on the ring node's slow rising
@@ -17,7 +17,9 @@ xns nd VBN VSS VSS sg13_lv_nmos w=2u l=10u
 * crowbar. Smaller gates here (0.15/1 and 0.15/0.5) save 14 nA, but the faster edge stopped most
 * transients with 'timestep too small' at IOSC.
 xpr second first VDD VDD sg13_lv_pmos w=0.3u l=2u
-xnr second first VSS VSS sg13_lv_nmos w=0.3u l=4u
+xnr second first gate VSS sg13_lv_nmos w=0.3u l=4u
+xpg second RDY VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+xng gate RDY VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 
 * driver for 30 fF
 xpo OUT second VDD VDD sg13_lv_pmos w=0.6u l=0.5u

@@ -29,7 +29,7 @@ xc OUT VSS cap_cmim w=8.92u l=8.92u
 .ends ptk_ring_stage
 
 
-.subckt ptk_ring VDD VSS IOSC OSC VBN VBP
+.subckt ptk_ring VDD VSS IOSC RDY OSC VBN VBP
 
 * NMOS diode, 3 x 3 units (one unit's W/L)
 xnd0a IOSC IOSC nd0a VSS sg13_lv_nmos w=2u l=10u
@@ -77,4 +77,7 @@ xs4 VDD VSS n3 n4 VBN VBP ptk_ring_stage
 xs5 VDD VSS n4 n5 VBN VBP ptk_ring_stage
 xs6 VDD VSS n5 n6 VBN VBP ptk_ring_stage
 xs7 VDD VSS n6 OSC VBN VBP ptk_ring_stage
+
+* hold
+xhold OSC RDY VDD VDD sg13_lv_pmos w=0.15u l=1u
 .ends ptk_ring
