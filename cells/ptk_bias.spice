@@ -137,6 +137,8 @@ xdv1 dv1 dv1 VDD VDD sg13_lv_pmos w=1u l=13u
 xdv2 dv2 dv2 dv1 dv1 sg13_lv_pmos w=1u l=13u
 xdv3 GA GA dv2 dv2 sg13_lv_pmos w=1u l=13u
 xdv4 dvb dvb GA GA sg13_lv_pmos w=1u l=13u
+* The divider's 23 nA at ff_hot would take half the standby budget, so EN cuts it. GA floats up
+* while disabled and is back at a quarter of VDD within 10 us of EN at tt.
 xdvs dvb EN VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 
 * derived segment gate, half the loop current
@@ -146,29 +148,54 @@ xmnb GB NG VSS VSS sg13_lv_nmos w=1.4u l=216u
 xmdb GB GB VDD VDD sg13_lv_pmos w=0.2u l=230u
 
 * start-up
+* X is held low through the supply ramp by XCX, and by XXR while EN is low, so the kick runs
+* into NG until the loop is alive and MPX pulls X up through MPXG. The kick comes through two
+* 0.15/150 limiters, about the loop current at full drive. With 0.15/5 alone it was a few
+* hundred nA, IOSC overshot threefold on enable and the first pulses were 15% of the period.
+* At 0.15/50 the overshoot was still threefold, at 0.15/300 the loop rises from below and
+* settles within 1% about 300 us after EN, at 0.15/500 it takes 550 us. The limiters' gates
+* are on VSS, not on X, so their 45 um2 of gate does not couple X up with the ramp. That gate
+* is inverted while enabled and passes about 3 nA at tt (design/bias_checks.py).
 xmss ms_s ENB VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 xmsl_1 ms_m VSS ms_s VDD sg13_lv_pmos w=0.15u l=150u
 xmsl_2 ms_l VSS ms_m VDD sg13_lv_pmos w=0.15u l=150u
 xms NG X ms_l VDD sg13_lv_pmos w=0.15u l=5u
-xmpx_1 X PB VDD VDD sg13_lv_pmos w=2u l=10u
-xmpx_2 X PB VDD VDD sg13_lv_pmos w=2u l=10u
-xmpx_3 X PB VDD VDD sg13_lv_pmos w=2u l=10u
-xmpx_4 X PB VDD VDD sg13_lv_pmos w=2u l=10u
-xmpx_5 X PB VDD VDD sg13_lv_pmos w=2u l=10u
-xmpx_6 X PB VDD VDD sg13_lv_pmos w=2u l=10u
-xmpx_7 X PB VDD VDD sg13_lv_pmos w=2u l=10u
-xmpx_8 X PB VDD VDD sg13_lv_pmos w=2u l=10u
+* X is pulled up only through MPXG, whose gate is the derived segment's gate GB. GB sits at VDD
+* until the mirror carries current, so the PB copies cannot release the kick while PB still
+* trails the ramp. Released by PB alone, the kick stopped before GB came down at tt, 0 C,
+* 1.26 V, IOSC fell back to 2 nA, and core_start read 1046 us.
+* Eight units, because at ff_hot the NMOS on X leak about 3 nA each and four units left X at
+* 0.73 V, half on the sense inverter, which then drew 2 uA.
+xmpx_1 XP PB VDD VDD sg13_lv_pmos w=2u l=10u
+xmpx_2 XP PB VDD VDD sg13_lv_pmos w=2u l=10u
+xmpx_3 XP PB VDD VDD sg13_lv_pmos w=2u l=10u
+xmpx_4 XP PB VDD VDD sg13_lv_pmos w=2u l=10u
+xmpx_5 XP PB VDD VDD sg13_lv_pmos w=2u l=10u
+xmpx_6 XP PB VDD VDD sg13_lv_pmos w=2u l=10u
+xmpx_7 XP PB VDD VDD sg13_lv_pmos w=2u l=10u
+xmpx_8 XP PB VDD VDD sg13_lv_pmos w=2u l=10u
+xmpxg X GB XP VDD sg13_lv_pmos w=0.3u l=0.5u
 xcx X VSS cap_cmim w=10u l=10u
+
+* re-arm
 xxr X ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 
 * power-down
+* Pulling PB to VDD stops every PB copy and the loop. NG then falls through its own diodes, so
+* it needs no switch, whose leakage at ff_hot would have come off the mirror's diode current.
 xeni_p ENB EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 xeni_n ENB EN VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 xpbo PB EN VDD VDD sg13_lv_pmos w=0.3u l=1u
 
-* ready
+* kick released
+* Skewed to trip near VDD - |VTp| (about 0.72 V at ss_cold, 0.95 V at ff_hot), where MS is off.
 xxi_p XB X VDD VDD sg13_lv_pmos w=2u l=0.5u
 xxi_n XB X VSS VSS sg13_lv_nmos w=0.15u l=20u
+
+* ready delay
+* Four PB units charge D into 216 fF, so RDY rises about 12 to 19 ring stage delays after IOSC
+* is back. Both delays go as C / I, so the ratio holds over the corners. D restarts from VSS
+* whenever X falls.
 xmpd_1 D PB VDD VDD sg13_lv_pmos w=2u l=10u
 xmpd_2 D PB VDD VDD sg13_lv_pmos w=2u l=10u
 xmpd_3 D PB VDD VDD sg13_lv_pmos w=2u l=10u
@@ -177,6 +204,9 @@ xcd D VSS cap_cmim w=12u l=12u
 xdr D XB VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 xdi_p DB D VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 xdi_n DB D VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+
+* RDY = EN and D
+* ENB acts straight on RDY, so OUT is gated as soon as EN falls.
 xrp1 rdy_p ENB VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 xrp2 RDY DB rdy_p VDD sg13_lv_pmos w=0.3u l=0.5u
 xrn1 RDY ENB VSS VSS sg13_lv_nmos w=0.15u l=0.5u

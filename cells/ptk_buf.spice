@@ -16,6 +16,9 @@ xns nd VBN VSS VSS sg13_lv_nmos w=2u l=10u
 * Node first slews at the starving current, so this stage draws most of the buffer's current as
 * crowbar. Smaller gates here (0.15/1 and 0.15/0.5) save 14 nA, but the faster edge stopped most
 * transients with 'timestep too small' at IOSC.
+* It is a NAND with RDY, so OUT is held low while RDY is low, whatever the floating first node
+* does while the ring is off, and goes low at once when RDY falls. A high pulse cut short adds
+* no rising edge.
 xpr second first VDD VDD sg13_lv_pmos w=0.3u l=2u
 xnr second first gate VSS sg13_lv_nmos w=0.3u l=4u
 xpg second RDY VDD VDD sg13_lv_pmos w=0.3u l=0.5u

@@ -79,5 +79,9 @@ xs6 VDD VSS n5 n6 VBN VBP ptk_ring_stage
 xs7 VDD VSS n6 OSC VBN VBP ptk_ring_stage
 
 * hold
+* OSC is held high while RDY is low, so n1 to n6 settle to alternate rails and the ring starts
+* with one edge, a falling one at OSC, which gives OUT a rising edge. Held high, OSC keeps the
+* buffer's first node low, so OUT does not move when RDY rises. The PMOS beats the last stage's
+* starved pull-down at any code, and leaks a few pA into OSC when off.
 xhold OSC RDY VDD VDD sg13_lv_pmos w=0.15u l=1u
 .ends ptk_ring

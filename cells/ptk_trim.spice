@@ -89,8 +89,13 @@ xmu4_14 D4 PB VDD VDD sg13_lv_pmos w=2u l=10u
 xmu4_15 D4 PB VDD VDD sg13_lv_pmos w=2u l=10u
 xmu4_16 D4 PB VDD VDD sg13_lv_pmos w=2u l=10u
 
-* off
+* output switch and clamp
+* While disabled the off trim units and the branch switches leaked 15 nA at ff_hot into a
+* clamped IOSC. With XOUT open, IT rises to VDD and their drain voltage goes. XOFF holds the
+* ring's diode at VSS, so VBN and VBP leave every stage off. It is two devices in series,
+* because one took 1.8 nA off IOSC at ff_hot while enabled, two take 0.85 nA.
 xout IOSC EN IT VSS sg13_lv_nmos w=1u l=0.5u
-xoff IOSC ENB VSS VSS sg13_lv_nmos w=0.3u l=1u
+xoff_1 IOSC ENB off VSS sg13_lv_nmos w=0.3u l=1u
+xoff_2 off ENB VSS VSS sg13_lv_nmos w=0.3u l=1u
 
 .ends ptk_trim

@@ -1,4 +1,4 @@
-"""Stack gate current and start-up off current at ff_hot, and the IOSC mismatch spread at code 16."""
+"""Stack gate current and start-up leakage at ff_hot, and the IOSC mismatch spread at code 16."""
 
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -19,16 +19,21 @@ SEEDS = range(1, 21)
 
 
 def probed_bias():
-    """The bias cell with ammeters on the stack gates, the stack's rail end, the start-up drain
-    and the rail gate's divider."""
+    """The bias cell with ammeters on the stack gates, the stack's rail end, both ends of the
+    start-up path and the rail gate's divider."""
     text = (ROOT / "cells/ptk_bias.spice").read_text()
-    text = re.sub(r"^(xmsa\d* \S+) GA (VDD) ", r"\1 GA_stack VDD_stack ", text, flags=re.M)
-    text = re.sub(r"^(xmsa\d* \S+) GA ", r"\1 GA_stack ", text, flags=re.M)
-    text = re.sub(r"^(xmsb\d* \S+) GB ", r"\1 GB_stack ", text, flags=re.M)
-    text = re.sub(r"^xms NG ", "xms NG_startup ", text, flags=re.M)
-    text = re.sub(r"^(xdv1 \S+ \S+) VDD VDD ", r"\1 VDD_divider VDD_divider ", text, flags=re.M)
+    for pattern, replacement in ((r"^(xmsa\d* \S+) GA (VDD) ", r"\1 GA_stack VDD_stack "),
+                                 (r"^(xmsa\d* \S+) GA ", r"\1 GA_stack "),
+                                 (r"^(xmsb\d* \S+) GB ", r"\1 GB_stack "),
+                                 (r"^xms NG ", "xms NG_startup "),
+                                 (r"^(xmss \S+ \S+) VDD ", r"\1 VDD_startup "),
+                                 (r"^(xdv1 \S+ \S+) VDD VDD ", r"\1 VDD_divider VDD_divider ")):
+        text, count = re.subn(pattern, replacement, text, flags=re.M)
+        if not count:
+            raise ValueError(f"no line of cells/ptk_bias.spice matches {pattern}")
     probes = ("vgate_a GA GA_stack 0\nvgate_b GB GB_stack 0\nvbranch VDD VDD_stack 0\n"
-              "vstartup NG_startup NG 0\nvdivider VDD VDD_divider 0\n.ends ptk_bias")
+              "vstartup NG_startup NG 0\nvstartup_supply VDD VDD_startup 0\n"
+              "vdivider VDD VDD_divider 0\n.ends ptk_bias")
     return text.replace(".ends ptk_bias", probes)
 
 
@@ -42,6 +47,7 @@ let gate = abs(i(v.xbias.vgate_a)) + abs(i(v.xbias.vgate_b))
 let branch = abs(i(v.xbias.vbranch))
 let ratio = 100 * gate / branch
 let startup = i(v.xbias.vstartup)
+let startup_supply = abs(i(v.xbias.vstartup_supply))
 let rail_gate = abs(i(v.xbias.vgate_a))
 let divider = abs(i(v.xbias.vdivider))
 let ga_share = v(xbias.ga) / v(vdd)
@@ -52,6 +58,7 @@ echo stack_gate_na = $&gate
 echo stack_branch_na = $&branch
 echo gate_ratio_pct = $&ratio
 echo startup_off_na = $&startup
+echo startup_supply_na = $&startup_supply
 echo rail_gate_na = $&rail_gate
 echo divider_na = $&divider
 echo ga_share = $&ga_share
@@ -60,8 +67,8 @@ echo iosc_na = $&iosc
 .end
 """
     found = spice.values(spice.run(deck, RUNS, corner))
-    for key in ("stack_gate_na", "stack_branch_na", "startup_off_na", "iosc_na", "supply_na",
-                "rail_gate_na", "divider_na"):
+    for key in ("stack_gate_na", "stack_branch_na", "startup_off_na", "startup_supply_na", "iosc_na",
+                "supply_na", "rail_gate_na", "divider_na"):
         found[key] *= 1e9
     return found
 
@@ -116,11 +123,13 @@ def main():
              f"stack branch current     {found['stack_branch_na']:.3f} nA",
              f"gate over branch         {found['gate_ratio_pct']:.3f} %  (limit 0.5 %)",
              f"start-up off current     {found['startup_off_na']:.5f} nA  (limit 0.1 nA)",
+             f"start-up path from VDD   {found['startup_supply_na']:.3f} nA",
              f"IOSC                     {found['iosc_na']:.2f} nA",
              f"bias and start-up supply {found['supply_na']:.2f} nA",
              "",
              "tt, 27 C, 1.2 V, code 16",
              f"gate over branch         {typical['gate_ratio_pct']:.3f} %",
+             f"start-up path from VDD   {typical['startup_supply_na']:.3f} nA",
              f"IOSC                     {typical['iosc_na']:.2f} nA",
              f"bias and start-up supply {typical['supply_na']:.2f} nA  (budget 80 nA)",
              "",

@@ -18,12 +18,31 @@ SUPPLIES = [1.14, 1.2, 1.26]
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 
 
+# bench nets of the cells' ports, code 16 and enabled
+NETS = {"VDD": "vdd", "VSS": "0", "EN": "en", "ENB": "enb", "PB": "pb", "RDY": "rdy",
+        "TRIM4": "vdd", "TRIM3": "0", "TRIM2": "0", "TRIM1": "0", "TRIM0": "0", "IOSC": "iosc"}
+
+
+def ports(cell, text):
+    found = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I)
+    if not found:
+        raise ValueError(f"no subcircuit {cell} in the cells given")
+    return found[1].upper().split()
+
+
 def core_netlist(bias_text=None):
+    """Bias and trim mirror at code 16 into the ring's reference diode. A text that carries its
+    own ptk_trim (release 1's cells) is used with that trim cell."""
     bias = bias_text or (ROOT / "cells/ptk_bias.spice").read_text()
-    trim = (ROOT / "cells/ptk_trim.spice").read_text()
-    return bias + trim + """
-xbias vdd 0 pb ptk_bias
-xtrim vdd 0 pb vdd 0 0 0 0 iosc ptk_trim
+    if not re.search(r"^\.subckt\s+ptk_trim\b", bias, re.M | re.I):
+        bias += (ROOT / "cells/ptk_trim.spice").read_text()
+    lines = [f"{name} {' '.join(NETS[port] for port in ports(cell, bias))} {cell}"
+             for name, cell in (("xbias", "ptk_bias"), ("xtrim", "ptk_trim"))]
+
+    # EN from the rail through 1 kOhm and RDY into the ring's gate load, as on the top cell
+    if "EN" in ports("ptk_bias", bias):
+        lines += ["ren vdd en 1k", "crdy rdy 0 10f"]
+    return bias + "\n" + "\n".join(lines) + """
 vsense iosc diode 0
 xd11 diode diode d1a 0 sg13_lv_nmos w=2u l=10u
 xd12 d1a diode d1b 0 sg13_lv_nmos w=2u l=10u
@@ -69,8 +88,12 @@ def settle(process, bias_text=None, name="settle", temp=27, vdd=1.2):
 
 
 def nodeset(voltages):
-    return "".join(f".nodeset v({node})={value:.6g}\n" for node, value in voltages.items()
-                   if node not in ("vdd", "0"))
+    """Nodesets from a settled run. The start-up hold and the ready delay are set high whatever
+    the run reached, so that an operating point lands with the kick off."""
+    lines = [f".nodeset v({node})={value:.6g}\n" for node, value in voltages.items()
+             if node not in ("vdd", "0", "xbias.x", "xbias.d")]
+    lines += [f".nodeset v({node})={{vdd}}\n" for node in ("xbias.x", "xbias.d") if node in voltages]
+    return "".join(lines)
 
 
 def sweep_core(process, bias_text=None, name=None, temps=TEMPS, supplies=SUPPLIES):

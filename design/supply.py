@@ -23,7 +23,7 @@ SUPPLIES = (1.14, 1.2, 1.26)
 NOMINAL = 1.2
 RELEASE_1 = "28a99ab"
 WORKERS = 5
-LABELS = {"release_1": f"Release 1: cells/ptk_bias.spice at commit {RELEASE_1}",
+LABELS = {"release_1": f"Release 1: cells/ptk_bias.spice and cells/ptk_trim.spice at commit {RELEASE_1}",
           "now": "Release 2: cells/ptk_bias.spice as committed with this summary"}
 LEGEND = """\
 At 27 C, code 16, IOSC into the ring's reference diode. Columns of the slope table:
@@ -66,11 +66,25 @@ def core_netlist(bias, frozen=(), drives=None):
     if "mirror" in frozen:
         text = re.sub(r"^(xmn1\S*) PB ", r"\1 ND1 ", text, flags=re.M)
         extra += ["ehold_mirror PB ND1_offset VDD VSS 1", f"vhold_mirror ND1_offset ND1 dc {-NOMINAL}"]
-    netlist = stack_netlist(text.replace(".ends ptk_bias", "\n".join(extra) + "\n.ends ptk_bias"))
+    text = text.replace(".ends ptk_bias", "\n".join(extra) + "\n.ends ptk_bias")
     if "trim" in frozen:
-        netlist = netlist.replace(" iosc ptk_trim\n", " iosc_held ptk_trim\nehold_trim iosc_held trim_offset vdd 0 1\n"
-                                  f"vhold_trim trim_offset iosc dc {-NOMINAL}\n")
-    return netlist
+        text = held_trim(text)
+    return stack_netlist(text)
+
+
+def held_trim(text):
+    """The trim cell's unit drains held at a fixed VDS. The hold sits on the node that the units
+    share (IT, or IOSC in release 1), so that the enable switch and the clamp behind it still see
+    IOSC's own voltage."""
+    if not re.search(r"^\.subckt\s+ptk_trim\b", text, re.M | re.I):
+        text += (ROOT / "cells/ptk_trim.spice").read_text()
+    drain = "IT" if re.search(r"^xout IOSC \S+ IT ", text, re.M) else "IOSC"
+    text, count = re.subn(rf"^(xmb_\d+|xsw\d+ \S+ \S+) {drain} ", rf"\1 {drain}_held ", text, flags=re.M)
+    if not count:
+        raise ValueError(f"no trim unit drains on {drain}")
+    hold = (f"ehold_trim {drain}_held trim_offset VDD VSS 1\n"
+            f"vhold_trim trim_offset {drain} dc {-NOMINAL}\n.ends ptk_trim")
+    return text.replace(".ends ptk_trim", hold)
 
 
 OP_FIGURES = {
@@ -133,10 +147,14 @@ def ring_slopes(process, current, name):
     return dict(slope=slope, gain=gain, f=runs[NOMINAL])
 
 
-def release_1_bias():
-    done = subprocess.run(["git", "show", f"{RELEASE_1}:cells/ptk_bias.spice"], cwd=ROOT,
-                          capture_output=True, text=True, check=True)
-    return done.stdout
+def release_1_cells():
+    """Release 1's bias with its own trim mirror, which has no enable ports."""
+    texts = []
+    for cell in ("ptk_bias", "ptk_trim"):
+        done = subprocess.run(["git", "show", f"{RELEASE_1}:cells/{cell}.spice"], cwd=ROOT,
+                              capture_output=True, text=True, check=True)
+        texts.append(done.stdout)
+    return "".join(texts)
 
 
 def analyse(label, bias, pool):
@@ -276,7 +294,7 @@ def main():
     with ThreadPoolExecutor(WORKERS) as pool:
         results = {}
         if not args.no_release_1:
-            results["release_1"] = analyse("release_1", release_1_bias(), pool)
+            results["release_1"] = analyse("release_1", release_1_cells(), pool)
         label = args.bias or "now"
         results[label] = analyse(Path(label).stem, bias, pool)
     text = "".join("\n".join(table(label, splits, rings)) + "\n\n" for label, (splits, rings) in results.items())

@@ -222,6 +222,65 @@ A fault build failed when another build drew the core at the same time
    same time, each with ``make gds``, so one build can delete the other's file. The devices step now
    runs with its own TMPDIR under build/layout.
 
+Enable and start-up
+-------------------
+
+Figures in this section come from exploratory runs of scratch decks on the cells of this
+release (not kept), unless an entry names a run.
+
+Full-drive kick on enable
+   With the rail settled, the release-1 start-up device (0.15/5) saw its whole drive when EN
+   rose. A first limiter of 0.15/40 in series still let IOSC overshoot about threefold, the
+   ring ran its first period in 9.8 us against 29.4 us settled at tt, and the shortest pulse
+   at OUT was 15% of the period. The kick now comes through two 0.15/150 limiters in series.
+   At 0.15/200 the loop still overshot by about 20%, at 0.15/500 it rose from below but took
+   550 us to settle within 1% at tt.
+
+A loop-independent sink on the hold node
+   The first cut made X itself the ready signal, with a sink that does not depend on the loop,
+   an NMOS gated from the rail-gate divider. At 0.15/20 it sank about 4 nA at tt, as much as
+   the PB copies that charge X, so X fell back after RDY rose and the ring stopped. Every
+   current that does not come from the loop spreads too far over the corners for a sink: the
+   weak-inversion ones about 150 to 1, the NMOS gate current 23 to 1 and the NMOS off current
+   several thousand to 1. X is re-armed by EN instead, and the NMOS leakage on X is its only
+   pull-down while enabled.
+
+The hold node half high at ff_hot
+   At ff, 70 C, 1.26 V every NMOS on X leaks about 3 nA with its gate low, so four PB copies
+   held X at 0.73 V. The sense inverter sat in its crowbar and the enabled supply current was
+   2.1 uA. Eight copies hold X at 1.15 V there.
+
+RDY two stage delays after the bias
+   With RDY taken straight from X it rose about two ring stage delays after IOSC reached half
+   its live value at tt. The ring's nodes happened to be settled by then, but nothing held
+   that. A delay node charged by four PB copies into a 12 by 12 um MIM now releases RDY, 12
+   to 19 stage delays after IOSC is back at tt, ss_cold and ff_hot.
+
+Standby leakage at ff_hot
+   With PB at VDD the trim units still leaked about 15 nA into IOSC at ff, 70 C, 1.26 V. The
+   ring's diode lifted VBN to 43 mV on it, every stage conducted, and the ring alone drew 40 nA
+   in standby. A clamp on IOSC took the ring to 13 nA, but the clamp then took the units'
+   leakage and the off branch switches' 3.2 nA each, 48 nA in all against the 50 nA limit. A
+   switch between the trim array and IOSC lets the array's common node rise to VDD, so its
+   leakage stops, and the whole macro draws 36 nA in standby there.
+
+Standby transients crawled
+   With EN low every current in the macro is picoamps, and at ngspice's default absolute
+   current tolerance of 1 pA the operating point failed and a transient advanced at about
+   2 s of CPU per simulated microsecond. At 100 pA the same 60 us ran in 3 s, and the standby
+   current read 3.464 nA against 3.466 nA. Decks that hold a standby stretch set abstol to
+   100 pA.
+
+Enable from a standby operating point ran 1.2% fast
+   A deck that took its operating point with EN low, then raised EN, settled at 33.99 kHz at
+   tt and stayed there for 2.5 ms, against 33.60 kHz from the live operating point, after a
+   supply ramp, and after EN had been low for 1 ms in a transient. The standby operating point
+   fails to converge, and the transient operating point that ngspice falls back on left the
+   core's loop 0.9 mV off on GB. The core alone, from the same standby point, settled within
+   0.001% of its live current, so the state came from the whole circuit's failed solution, not
+   from the design. Decks that start in standby ramp the rail with EN low from zero (uic) and
+   take no standby operating point.
+
 Crossings
 ---------
 

@@ -1,4 +1,4 @@
-"""Layout of ptk_core: bias, start-up and trim mirror around one array of PMOS units."""
+"""Layout of ptk_core: bias, start-up, trim mirror and enable logic around one array of PMOS units."""
 
 import os
 import sys
@@ -15,6 +15,15 @@ DEVICES = {
     "divider": ("pmos", "1u", "13u"),
     "switch": ("nmos", "0.15u", "0.5u"),
     "cap": ("cmim", "10u", "10u"),
+    "limiter": ("pmos", "0.15u", "150u"),
+    "logic_p": ("pmos", "0.3u", "0.5u"),
+    "pull_up": ("pmos", "0.3u", "1u"),
+    "sense_p": ("pmos", "2u", "0.5u"),
+    "logic_n": ("nmos", "0.3u", "0.5u"),
+    "sense_n": ("nmos", "0.15u", "20u"),
+    "output": ("nmos", "1u", "0.5u"),
+    "clamp": ("nmos", "0.3u", "1u"),
+    "delay_cap": ("cmim", "12u", "12u"),
 }
 
 # GDS layers
@@ -27,20 +36,25 @@ ROWS, COLUMNS = 9, 17
 PITCH_X, PITCH_Y = 11.0, 2.8
 TRACK_X0, TRACK_PITCH = 0.9, 0.5
 ARRAY_TIE = (ROWS + 2) * PITCH_Y + 0.5
-NET_ORDER = ["PB", "VDD", "S", "NG", "X", "IOSC", "D0", "D1", "D2", "D3", "D4"]
-GROUPS = {"mp1": 8, "mp2": 32, "mpx": 2, "base": 14, "b1": 1, "b2": 2, "b3": 4, "b4": 8}
-DRAIN = {"mp1": "PB", "mp2": "NG", "mpx": "X", "base": "IOSC",
+NET_ORDER = ["PB", "VDD", "S", "NG", "XP", "D", "IT", "D0", "D1", "D2", "D3", "D4"]
+GROUPS = {"mp1": 8, "mp2": 32, "mpx": 4, "mpd": 2, "base": 14, "b1": 1, "b2": 2, "b3": 4, "b4": 8}
+DRAIN = {"mp1": "PB", "mp2": "NG", "mpx": "XP", "mpd": "D", "base": "IT",
          "b0": "D0", "b1": "D1", "b2": "D2", "b3": "D3", "b4": "D4"}
 
 # M3 buses over the array, bottom up
-BUSES = ["PB", "S", "NG", "GA", "X", "IOSC", "D4", "D3", "D2", "D1", "D0", "GB"]
+BUSES = ["PB", "S", "NG", "GA", "X", "IT", "D4", "D3", "D2", "D1", "D0", "GB", "D", "ENB", "XP"]
 BUS_Y0, BUS_PITCH, BUS_WIDTH = 9.0, 0.8, 0.36
 
-# beside the array: triode stack, start-up device and its capacitor
+# beside the array: triode stack and the two capacitors
 STACK_X0, STACK_Y = 212.0, 26.0
 STACK_PITCH = {"stack_a": 3.45, "stack_b": 3.91}
-START_X = 238.5
 CAP_X, CAP_Y = 240.6, 1.0
+DELAY_X, DELAY_Y = 238.6, 12.8
+
+# below the array: the kick's limiter, two rows on one gate, with its switch, MS and MPXG beside
+LIMIT_X, LIMIT_Y = 58.9, (-1.9, -2.5)
+START_Y = 1.0
+START_X = {"switch": 210.4, "start": 212.5, "release": 221.0}
 
 # above the array: the long PMOS diode and the holds, then the NMOS rows between substrate ties
 UPPER_Y = ARRAY_TIE + 0.7
@@ -52,10 +66,32 @@ MIRROR_WIRES = {"PB": 214.8, "NG": 215.4, "GB": 216.0}
 TOP_TIE = MIRROR_Y + 7 * MIRROR_PITCH
 DIVIDER_X0, DIVIDER_PITCH, DIVIDER_Y = 100.0, 18.0, TOP_TIE + 1.3
 DIVIDER_VDD_X, DIVIDER_GA_X = 96.0, 152.0
+DIVIDER_SWITCH = (168.8, DIVIDER_Y + 0.7)
 LAST_TIE = DIVIDER_Y + 2.6
 SWITCH_Y = MIRROR_Y + 2.0
-RING = (-1.7, -2.4, 251.1, LAST_TIE + 1.7)
-NWELL_BOX = (-0.8, -1.5, 250.2, NWELL_TOP)
+RING = (-1.7, -3.75, 251.1, LAST_TIE + 1.7)
+NWELL_BOX = (-0.8, -2.85, 250.2, NWELL_TOP)
+
+# enable logic beside the mirror: NMOS under the top tie, PMOS in a well of their own, the X
+# sense NMOS below that, and IOSC's series switch and clamp beside the trim switches
+# device, x, left, gate and right net
+LOGIC_N = [("switch", 220.0, "VSS", "EN", "ENB"), ("switch", 222.2, "VSS", "D", "DB"),
+           ("switch", 224.4, "VSS", "ENB", "RDY"), ("switch", 226.0, "VSS", "DB", "RDY"),
+           ("logic_n", 229.6, "VSS", "ENB", "X"), ("logic_n", 232.4, "VSS", "XB", "D")]
+LOGIC_P = [("logic_p", 220.0, "VDD", "EN", "ENB"), ("logic_p", 222.2, "VDD", "D", "DB"),
+           ("logic_p", 224.4, "VDD", "ENB", "rdy_p"), ("logic_p", 226.0, "rdy_p", "DB", "RDY"),
+           ("sense_p", 228.6, "VDD", "X", "XB"), ("pull_up", 232.0, "VDD", "EN", "PB")]
+LOGIC_NMOS_Y, LOGIC_PMOS_Y, SENSE_Y = TOP_TIE - 1.3, LOWER_TIE + 7.9, LOWER_TIE + 5.4
+SENSE_X = 219.6
+LOGIC_WELL = (217.3, SENSE_Y + 1.1, 250.0, LOGIC_PMOS_Y + 2.7)
+LOGIC_TIE_Y = SENSE_Y + 1.7
+LOGIC_VDD_X = 249.3
+CLAMP_X, OUTPUT_X = (225.0, 227.4), 229.8
+
+# M3 tracks over the logic, and where each bus rises to its track
+TRACKS = {net: LOGIC_PMOS_Y + 3.0 + 0.7 * k for k, net in enumerate(["EN", "ENB", "X", "XB", "D", "DB", "RDY"])}
+RISERS = {"X": 218.0, "D": 218.5, "ENB": 219.0}
+EN_RISER = 219.5
 
 
 def snap(value):
@@ -64,6 +100,11 @@ def snap(value):
 
 def bus_y(net):
     return BUS_Y0 + BUS_PITCH * BUSES.index(net)
+
+
+def gate_x(device):
+    """Via place on a short gate's pad, off centre to keep clear of the drain's drop."""
+    return (device["gate"][0] + device["gate"][1]) / 2 - 0.05
 
 
 def unit_plan():
@@ -147,10 +188,11 @@ class Core:
     def via1(self, x, y):
         self.square(V1, x, y, 0.19)
 
-    def land(self, x, y):
+    def land(self, x, y, via=True):
         """Via1 on a narrow source or drain strip."""
         self.rect(M1, x - 0.18, y - 0.13, x + 0.18, y + 0.13)
-        self.via1(x, y)
+        if via:
+            self.via1(x, y)
 
     def stacked(self, x, y):
         """Via2 to Via4 with their pads, from M2 up to M5."""
@@ -179,14 +221,15 @@ class Core:
         self.rect(M2, x - 0.11, y0, x + 0.11, y1)
         self.wires.append((net, x, y0, y1))
 
-    def drop(self, net, x, *points, via=True):
-        """M2 from the net's bus to each point, with via1 there."""
-        self.square(V2, x, bus_y(net), 0.19)
-        self.vertical(net, x, min(bus_y(net), *points), max(bus_y(net), *points))
+    def drop(self, net, x, *points, via=True, level=None):
+        """M2 from the net's bus, or from the level of its track, to each point, with via1 there."""
+        level = bus_y(net) if level is None else level
+        self.square(V2, x, level, 0.19)
+        self.vertical(net, x, min(level, *points), max(level, *points))
         if via:
             for point in points:
                 self.via1(x, point)
-        self.taps.setdefault(net, []).append(x)
+        self.taps.setdefault((net, level), []).append(x)
 
     def check(self):
         """M2 wires of different nets must not touch."""
@@ -254,15 +297,16 @@ class Core:
     def build(self):
         self.array()
         self.stack()
-        self.capacitor()
+        self.capacitors()
+        self.start_up()
         self.upper_row()
         self.mirror()
         self.divider()
         self.trim_switches()
+        self.logic()
         self.wells_and_ties()
-        for net in BUSES:
-            taps = self.taps[net]
-            self.rect(M3, min(taps) - 0.2, bus_y(net) - BUS_WIDTH / 2, max(taps) + 0.2, bus_y(net) + BUS_WIDTH / 2)
+        for (net, level), taps in self.taps.items():
+            self.rect(M3, min(taps) - 0.2, level - BUS_WIDTH / 2, max(taps) + 0.2, level + BUS_WIDTH / 2)
         self.check()
 
     def array(self):
@@ -307,7 +351,7 @@ class Core:
         self.rect(PSD, -0.3, -0.3, (total_columns - 1) * PITCH_X + 10.98, (total_rows - 1) * PITCH_Y + 2.4)
 
     def stack(self):
-        """Triode stack in one row and one orientation, the start-up device beside it."""
+        """Triode stack in one row and one orientation."""
         names = ["stack_a"] * 3 + ["stack_b"] * 4
         devices, x = [], STACK_X0
         for name in names:
@@ -323,27 +367,63 @@ class Core:
         self.drop("GB", devices[3]["gate"][0] + 1.2, pad)
         self.land(devices[-1]["drain"], devices[-1]["middle"])
         self.drop("S", devices[-1]["drain"], devices[-1]["middle"])
+        self.implant(devices)
 
-        start = self.place("start", START_X, STACK_Y)
-        pad = self.gate(start, clear=True)
-        self.rect(M1, start["source"] - 0.08, start["middle"], start["source"] + 0.08, ARRAY_TIE)
-        self.drop("X", START_X + 2.9, pad)
+    def capacitors(self):
+        """Start-up hold and delay capacitors in the corner right of the array, bottom plates to the ring."""
+        # the larger PCell draws its top plate 0.33 um inside the MIM, so its strap reaches further in
+        for name, x, y, middle, reach, net in (("cap", CAP_X, CAP_Y, CAP_Y + 4.0, 0.1, "X"),
+                                                ("delay_cap", DELAY_X, DELAY_Y, bus_y("D"), 0.5, "D")):
+            self.top.add(self.gdstk.Reference(self.devices[name], (x, y)))
+            self.rect(TM1, x - 4.6, middle - 2.0, x + reach, middle + 2.0)
+            self.rect(M5, x - 4.2, middle - 1.0, x - 1.6, middle + 1.0)
+            self.square(TV1, x - 3.4, middle, 0.42)
+            self.stacked(x - 2.2, middle)
+            self.drop(net, x - 2.2, middle, via=False)
+            ground = (RING[2] - 0.3, middle)
+            self.stacked(*ground)
+            self.via1(*ground)
+
+    def start_up(self):
+        """Kick limiter in two rows under the array, its switch, MS and MPXG at the right end."""
+        rows = [self.place("limiter", LIMIT_X, y) for y in LIMIT_Y]
+        upper, lower = rows
+
+        # Both gates are on VSS, so the rows share one poly, contacted below the lower row and tied
+        # to the ring at both ends.
+        self.rect(POLY, upper["gate"][0], lower["top"] + 0.15, upper["gate"][1], upper["bottom"] - 0.15)
+        pad = self.gate(lower, up=False, clear=True)
+        for x in (lower["gate"][0] + 0.1, lower["gate"][1] - 0.4):
+            self.rect(M1, x, RING[1] + 0.45, x + 0.3, pad)
+        self.rect(M1, upper["source"] - 0.08, lower["middle"], upper["source"] + 0.08, upper["middle"])
+        self.implant(rows)
+
+        # switch and MS above the well tie, each reached from its limiter row by M2
+        switch = self.place("logic_p", START_X["switch"], START_Y)
+        start = self.place("start", START_X["start"], START_Y)
+        for net, row, device in (("ms_s", upper, switch), ("ms_l", lower, start)):
+            self.rect(M1, row["drain"] - 0.08, row["middle"] - 0.13, device["source"] + 0.18, row["middle"] + 0.13)
+            self.via1(device["source"], row["middle"])
+            self.land(device["source"], device["middle"])
+            self.vertical(net, device["source"], row["middle"], device["middle"])
+        self.rect(M1, switch["drain"] - 0.08, -0.9, switch["drain"] + 0.08, switch["middle"])
+        self.drop("ENB", switch["gate"][0] + 0.2, self.gate(switch, clear=True))
+        self.drop("X", START_X["start"] + 4.5, self.gate(start, clear=True))
         self.land(start["drain"], start["middle"])
         self.drop("NG", start["drain"], start["middle"])
-        self.implant(devices + [start])
+        self.implant([switch, start])
 
-    def capacitor(self):
-        """Start-up hold capacitor in the corner below the stack, bottom plate to the ring."""
-        self.top.add(self.gdstk.Reference(self.devices["cap"], (CAP_X, CAP_Y)))
-        middle = CAP_Y + 4.0
-        self.rect(TM1, CAP_X - 4.6, middle - 2.0, CAP_X + 0.1, middle + 2.0)
-        self.rect(M5, CAP_X - 4.2, middle - 1.0, CAP_X - 1.6, middle + 1.0)
-        self.square(TV1, CAP_X - 3.4, middle, 0.42)
-        self.stacked(CAP_X - 2.2, middle)
-        self.drop("X", CAP_X - 2.2, middle, via=False)
-        ground = (RING[2] - 0.3, middle)
-        self.stacked(*ground)
-        self.via1(*ground)
+        # MPXG between the PB copies and X
+        # Its gate pad runs left past the source, because drops on the gate and on the source
+        # would stand 0.39 um apart.
+        release = self.place("logic_p", START_X["release"], START_Y)
+        pad = self.gate(release, clear=True)
+        self.rect(M1, release["source"] - 0.95, pad - 0.13, release["gate"][1], pad + 0.13)
+        self.drop("GB", release["source"] - 0.8, pad)
+        for net in ("source", "drain"):
+            self.land(release[net], release["middle"])
+        self.drop("XP", release["source"], release["middle"])
+        self.drop("X", release["drain"], release["middle"])
 
     def upper_row(self):
         """The long PMOS diode and the trim holds, on the array's upper well tie."""
@@ -405,7 +485,13 @@ class Core:
                 self.rect(M1, device["drain"] - 0.08, link - 0.13, device["drain"] + 0.08, pad)
                 self.rect(M1, device["drain"] - 0.08, link - 0.13, following + 0.3, link + 0.13)
             else:
-                self.rect(M1, device["drain"] - 0.08, device["strip"][0], device["drain"] + 0.08, LAST_TIE)
+                self.rect(M1, device["drain"] - 0.08, device["strip"][0], device["drain"] + 0.08, pad)
+
+        # the bottom diode's switch to VSS, off in standby
+        switch = self.place("logic_n", *DIVIDER_SWITCH)
+        self.rect(M1, devices[-1]["drain"] - 0.08, switch["strip"][0], switch["source"] + 0.08, switch["strip"][1])
+        self.rect(M1, switch["drain"] - 0.08, switch["middle"], switch["drain"] + 0.08, LAST_TIE)
+        self.enable = (switch["gate"][0], self.gate(switch, up=False, clear=True))
 
         # VDD from the array's upper well tie, GA down to its bus
         self.vertical("VDD", DIVIDER_VDD_X, ARRAY_TIE, link)
@@ -425,13 +511,86 @@ class Core:
             self.rect(M1, switch["source"] - 0.08, bar, switch["source"] + 0.08, switch["strip"][1])
             self.land(switch["drain"], switch["middle"])
             self.drop(f"D{bit}", hold["drain"], hold["middle"], switch["middle"])
-            self.vertical(f"TRIM{bit}", trim, hold["pad"], TOP_TIE - 1.2)
+            self.vertical(f"TRIM{bit}", trim, hold["pad"], pad + 0.6)
             self.via1(trim, hold["pad"])
             self.via1(trim, pad)
-            self.label(M2, trim, TOP_TIE - 1.2, f"TRIM{bit}")
-        self.rect(M1, HOLD_X0 - 1.0, bar - 0.15, self.holds[-1]["drain"], bar + 0.15)
-        self.drop("IOSC", HOLD_X0 - 0.8, bar)
-        self.label(M2, HOLD_X0 - 0.8, bar - 1.0, "IOSC")
+            self.label(M2, trim, pad + 0.6, f"TRIM{bit}")
+
+        # IOSC leaves IT through a series switch and is clamped in standby by two NMOS in series
+        foot, clamp = [self.place("clamp", x, SWITCH_Y) for x in CLAMP_X]
+        output = self.place("output", OUTPUT_X, SWITCH_Y)
+        self.rect(M1, foot["source"] - 0.08, LOWER_TIE, foot["source"] + 0.08, foot["middle"])
+        for left, right in ((foot, clamp), (clamp, output)):
+            self.rect(M1, left["drain"] - 0.08, left["strip"][0], right["source"] + 0.08, left["strip"][1])
+        self.rect(M1, output["drain"] - 0.08, bar, output["drain"] + 0.08, output["strip"][1])
+        pad = self.gate(foot, clear=True)
+        self.gate(clamp, clear=True)
+        self.rect(M1, foot["gate"][0] + 0.1, pad - 0.13, clamp["gate"][1] - 0.1, pad + 0.13)
+        self.drop("ENB", gate_x(clamp), pad, level=TRACKS["ENB"])
+        self.drop("EN", gate_x(output), self.gate(output, clear=True), level=TRACKS["EN"])
+        self.label(M1, (clamp["drain"] + output["source"]) / 2, clamp["middle"], "IOSC")
+        self.rect(M1, output["drain"] - 0.08, bar - 0.15, self.holds[-1]["drain"], bar + 0.15)
+        self.drop("IT", HOLD_X0 - 0.8, bar)
+
+    def logic(self):
+        """Enable logic: every gate and output drops to its track, sources run straight to a tie."""
+        supply = {"VSS": TOP_TIE, "VDD": LOGIC_TIE_Y}
+        straps, terminals = {}, []
+        for row, y, up in ((LOGIC_N, LOGIC_NMOS_Y, False), (LOGIC_P, LOGIC_PMOS_Y, True)):
+            devices = []
+            for name, x, left, gate, right in row:
+                device = self.place(name, x, y)
+                devices.append(device)
+                terminals.append((gate, gate_x(device), self.gate(device, up=up, clear=True)))
+                for net, strip in ((left, device["source"]), (right, device["drain"])):
+                    if net in supply:
+                        self.rect(M1, strip - 0.08, device["middle"], strip + 0.08, supply[net])
+                    elif net in TRACKS or net in BUSES:
+                        self.land(strip, device["middle"], via=False)
+                        terminals.append((net, strip, device["middle"]))
+                    else:
+                        straps.setdefault(net, []).append((strip, device["middle"]))
+            if up:
+                self.implant(devices)
+        for (x0, y), (x1, _) in straps.values():
+            self.rect(M1, x0 - 0.08, y - 0.13, x1 + 0.08, y + 0.13)
+
+        # an NMOS and a PMOS terminal of one net in one column share a drop
+        columns = []
+        for net, x, y in terminals:
+            shared = [column for column in columns if column[0] == net and abs(column[1][0] - x) < 0.1]
+            if shared:
+                shared[0][1].append(x)
+                shared[0][2].append(y)
+            else:
+                columns.append((net, [x], [y]))
+        for net, xs, points in columns:
+            self.drop(net, sum(xs) / len(xs), *points, level=TRACKS.get(net))
+        self.label(M2, max(self.taps[("RDY", TRACKS["RDY"])]), TRACKS["RDY"], "RDY")
+
+        # X sense NMOS, 20 um long, in a row of its own
+        sense = self.place("sense_n", SENSE_X, SENSE_Y)
+        self.rect(M1, sense["source"] - 0.08, LOWER_TIE, sense["source"] + 0.08, sense["middle"])
+        self.drop("X", SENSE_X + 16.4, self.gate(sense, clear=True), level=TRACKS["X"])
+        self.land(sense["drain"], sense["middle"])
+        self.drop("XB", sense["drain"], sense["middle"], level=TRACKS["XB"])
+
+        # buses up to their tracks, EN across to the divider's switch
+        for net, x in RISERS.items():
+            self.drop(net, x, TRACKS[net], via=False)
+            self.square(V2, x, TRACKS[net], 0.19)
+            self.taps[(net, TRACKS[net])].append(x)
+        x, pad = self.enable
+        self.rect(M1, x, pad - 0.13, EN_RISER + 0.18, pad + 0.13)
+        self.drop("EN", EN_RISER, pad, level=TRACKS["EN"])
+        self.label(M2, EN_RISER, TOP_TIE + 0.6, "EN")
+
+        # the logic's own well and tie, VDD from the array's upper tie
+        self.rect(NWELL, *LOGIC_WELL)
+        self.tie(LOGIC_WELL[0] + 0.5, LOGIC_TIE_Y - 0.3, LOGIC_WELL[2] - 0.4, LOGIC_TIE_Y + 0.3, False)
+        self.vertical("VDD", LOGIC_VDD_X, ARRAY_TIE, LOGIC_TIE_Y)
+        self.via1(LOGIC_VDD_X, ARRAY_TIE)
+        self.via1(LOGIC_VDD_X, LOGIC_TIE_Y)
 
     def wells_and_ties(self):
         self.rect(NWELL, *NWELL_BOX)

@@ -108,13 +108,18 @@ rsup vsrc vdd 10
 * trim code {code} from the hub, through its drivers' resistance
 {chr(10).join(trims)}
 
-xdut vdd 0 trim4 trim3 trim2 trim1 trim0 out padtick
+* enabled by the hub through its driver's resistance
+ren vdd en 1k
+
+xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out padtick
 
 * counter input
 cload out 0 30f
 
-* bias near its live level, ring started from alternate rails with one edge, as in the osc bench
+* bias near its live level with the kick off and RDY high, ring started from alternate rails with
+* one edge, as in the osc bench
 .nodeset v(xdut.xcore.pb)={{vdd - 0.3}} v(xdut.iosc)=0.2 v(xdut.vbn)=0.2 v(xdut.vbp)={{vdd - 0.45}}
++ v(xdut.xcore.xbias.x)={{vdd}} v(xdut.xcore.xbias.d)={{vdd}}
 .ic v(xdut.osc)=0 v(xdut.xring.n1)={{vdd}} v(xdut.xring.n2)=0 v(xdut.xring.n3)={{vdd}}
 + v(xdut.xring.n4)=0 v(xdut.xring.n5)={{vdd}} v(xdut.xring.n6)=0
 

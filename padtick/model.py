@@ -135,10 +135,12 @@ def core_deck(header, netlist, vdd):
 
 vsup vdd 0 dc {{vdd}}
 {sources}
-xcore vdd 0 trim4 trim3 trim2 trim1 trim0 iosc ptk_core
+ren vdd en 1k
+xcore vdd 0 en trim4 trim3 trim2 trim1 trim0 iosc rdy ptk_core
+crdy rdy 0 10f
 
-* PB near its live level, so that each operating point lands in the live state
-.nodeset v(xcore.pb)={{vdd - 0.3}}
+* PB near its live level with the kick off, so that each operating point lands in the live state
+.nodeset v(xcore.pb)={{vdd - 0.3}} v(xcore.xbias.x)={{vdd}} v(xcore.xbias.d)={{vdd}}
 
 vsense iosc diode 0
 {load_diode("diode")}
@@ -151,11 +153,15 @@ vsense iosc diode 0
 """
 
 
-def ring_cell():
-    """Ring and buffer with the top cell's wire loads, as a subcircuit of the bench's own."""
-    lines = [line for line in deck.top_cell().splitlines()
+def ring_cell(top=None):
+    """Ring and buffer with the top cell's wire loads, as a subcircuit of the bench's own. RDY is
+    a port, so that the bench holds ring and buffer enabled."""
+    lines = [line for line in (top if top is not None else deck.top_cell()).splitlines()
              if re.match(r"\s*(xring|xbuf|xw_)", line, re.I)]
-    return ".subckt ptk_ringbuf VDD VSS IOSC OUT\n" + "\n".join(lines) + "\n.ends ptk_ringbuf\n"
+    for name in ("xring", "xbuf"):
+        if not any(line.strip().lower().startswith(name + " ") for line in lines):
+            raise ModelError(f"the top cell has no {name} line")
+    return ".subckt ptk_ringbuf VDD VSS IOSC RDY OUT\n" + "\n".join(lines) + "\n.ends ptk_ringbuf\n"
 
 
 def ring_deck(header, netlist, current, stop, step):
@@ -171,10 +177,13 @@ rsup vsrc vdd 10
 * bench stimulus for the core's current
 iosc vdd iosc {current:.6g}
 
-xdut vdd 0 iosc out ptk_ringbuf
+* RDY from the rail, as the core drives it once the bias is live
+rrdy vdd rdy 1k
+
+xdut vdd 0 iosc rdy out ptk_ringbuf
 cload out 0 30f
 
-.nodeset v(xdut.iosc)=0.2 v(xdut.vbn)=0.2 v(xdut.vbp)={{vdd - 0.45}}
+.nodeset v(iosc)=0.2 v(xdut.vbn)=0.2 v(xdut.vbp)={{vdd - 0.45}}
 .ic v(xdut.osc)=0 v(xdut.xring.n1)={{vdd}} v(xdut.xring.n2)=0 v(xdut.xring.n3)={{vdd}}
 + v(xdut.xring.n4)=0 v(xdut.xring.n5)={{vdd}} v(xdut.xring.n6)=0
 
@@ -205,11 +214,13 @@ def noise_deck(header, netlist, vdd, code=MID_CODE):
 
 vsup vdd 0 dc {{vdd}}
 {sources}
-xcore vdd 0 trim4 trim3 trim2 trim1 trim0 iosc ptk_core
+ren vdd en 1k
+xcore vdd 0 en trim4 trim3 trim2 trim1 trim0 iosc rdy ptk_core
+crdy rdy 0 10f
 {load_diode("iosc")}
 
 * The noise analysis solves its own operating point, which found no solution from PB alone.
-.nodeset v(xcore.pb)={{vdd - 0.3}} v(iosc)=0.25
+.nodeset v(xcore.pb)={{vdd - 0.3}} v(iosc)=0.25 v(xcore.xbias.x)={{vdd}} v(xcore.xbias.d)={{vdd}}
 
 * one starving unit, drain held at mid supply
 xstarve drain iosc 0 0 sg13_lv_nmos w=2u l=10u

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from padtick import model
+from padtick import model, spice
 
 TARGET = 32768.0
 
@@ -187,3 +187,52 @@ def test_ring_deck_carries_the_top_cells_wire_loads():
     assert "iosc vdd iosc 6e-08" in text
     assert "cparasitic c=6f" in text and "ptk_ring" in text and "ptk_buf" in text
     assert "xcore" not in text
+
+
+# decks on the cells' ports
+
+def ports(path, cell):
+    line = next(line for line in (spice.ROOT / path).read_text().splitlines()
+                if line.lower().startswith(f".subckt {cell} "))
+    return line.split()[2:]
+
+
+def instance(text, name):
+    return next(line.split() for line in text.splitlines() if line.startswith(f"{name} "))
+
+
+@pytest.mark.parametrize("build", [
+    lambda: model.core_deck("header.spice", "cells.spice", 1.2),
+    lambda: model.noise_deck("header.spice", "cells.spice", 1.2),
+])
+def test_core_decks_enable_the_core(build):
+    text = build()
+    nodes = instance(text, "xcore")[1:-1]
+    assert instance(text, "xcore")[-1] == "ptk_core"
+    assert len(nodes) == len(ports("cells/ptk_core.spice", "ptk_core"))
+    named = dict(zip(ports("cells/ptk_core.spice", "ptk_core"), nodes))
+    assert named["EN"] == "en" and named["RDY"] == "rdy" and named["IOSC"] == "iosc"
+    assert "ren vdd en 1k" in text.splitlines()
+    assert "crdy rdy 0 10f" in text.splitlines()
+    nodeset = next(line for line in text.splitlines() if line.startswith(".nodeset"))
+    assert "v(xcore.xbias.x)={vdd}" in nodeset and "v(xcore.xbias.d)={vdd}" in nodeset
+
+
+def test_ring_deck_holds_ring_and_buffer_enabled():
+    text = model.ring_deck("header.spice", "cells.spice", 60e-9, 200e-6, 100e-9)
+    assert ".subckt ptk_ringbuf VDD VSS IOSC RDY OUT" in text.splitlines()
+    assert instance(text, "xdut") == ["xdut", "vdd", "0", "iosc", "rdy", "out", "ptk_ringbuf"]
+    assert "rrdy vdd rdy 1k" in text.splitlines()
+    assert text.count(".nodeset v(iosc)=0.2 ") == 1
+    ring = instance(text, "xring")
+    buffer = instance(text, "xbuf")
+    assert dict(zip(ports("cells/ptk_ring.spice", "ptk_ring"), ring[1:-1]))["RDY"] == "RDY"
+    assert dict(zip(ports("cells/ptk_buf.spice", "ptk_buf"), buffer[1:-1]))["RDY"] == "RDY"
+    assert len(ring) - 2 == len(ports("cells/ptk_ring.spice", "ptk_ring"))
+    assert len(buffer) - 2 == len(ports("cells/ptk_buf.spice", "ptk_buf"))
+
+
+def test_ring_cell_without_the_ring_fails():
+    top = ".subckt padtick VDD VSS EN OUT\nxbuf VDD VSS OSC VBN VBP RDY OUT ptk_buf\n.ends padtick\n"
+    with pytest.raises(model.ModelError):
+        model.ring_cell(top)

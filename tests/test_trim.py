@@ -156,18 +156,30 @@ def test_supply_sensitivity_either_sign(low, high):
 
 def test_deck_text():
     text = deck.oscillator("/tmp/header.spice", "/tmp/cells.spice", 22, deck.stop_time(32768.0),
-                           top=".subckt padtick VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUT\n.ends\n")
+                           top=".subckt padtick VDD VSS EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUT\n.ends\n")
     assert text.startswith("* ")
     assert text.rstrip().endswith(".end")
     for line in ["rtrim4 vdd trim4 1k", "rtrim3 0 trim3 1k", "rtrim2 vdd trim2 1k",
                  "rtrim1 vdd trim1 1k", "rtrim0 0 trim0 1k", "cload out 0 30f",
                  "vsup vsrc 0 dc {vdd}", "rsup vsrc vdd 10", ".ic v(xdut.osc)=0 v(xdut.xring.n1)={vdd} v(xdut.xring.n2)=0 v(xdut.xring.n3)={vdd}",
-                 "xdut vdd 0 trim4 trim3 trim2 trim1 trim0 out padtick",
+                 "ren vdd en 1k", "xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out padtick",
+                 "+ v(xdut.xcore.xbias.x)={vdd} v(xdut.xcore.xbias.d)={vdd}",
                  ".option method=gear reltol=1e-4", "set num_threads=1",
                  "save v(out) v(vdd) i(vsup)", "write osc.raw v(out) v(vdd) i(vsup)"]:
         assert line in text.splitlines()
     stop = float(next(line for line in text.splitlines() if line.startswith("tran ")).split()[2])
     assert stop == pytest.approx(5.5 / 32768, rel=1e-3)
+
+
+def test_deck_follows_the_top_cells_ports():
+    text = deck.oscillator("/tmp/header.spice", "/tmp/cells.spice", 16, deck.stop_time(32768.0))
+    ports = next(line.split()[2:] for line in deck.top_cell().splitlines()
+                 if line.lower().startswith(".subckt padtick "))
+    nodes = next(line.split()[1:-1] for line in text.splitlines() if line.startswith("xdut "))
+    assert len(nodes) == len(ports)
+    assert dict(zip(ports, nodes)) == {"VDD": "vdd", "VSS": "0", "EN": "en", "TRIM4": "trim4",
+                                       "TRIM3": "trim3", "TRIM2": "trim2", "TRIM1": "trim1",
+                                       "TRIM0": "trim0", "OUT": "out"}
 
 
 def test_header_conditions():
