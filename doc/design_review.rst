@@ -154,19 +154,23 @@ limit was eased. The rows whose cover is not built yet stand in signoff/pending 
        about fifteen-fold and OUT's first pulses are about 1 us, against a shortest pulse of 25%
        of the period.
      - high
-     - A kick limited to about the loop current, so the loop rises from below on enable as on
-       power-up.
-     - To be covered by the enable bench's shortest high and low pulse at OUT after EN rises,
-       at every corner; the enable mode is not built yet.
+     - The kick comes through two 0.15/150 limiters in series, about the loop current at full
+       drive, so the loop rises from below on enable as on power-up. The kick is released only
+       once the derived segment's gate has come down, so a ramp cannot release it early.
+     - The enable bench (enable_start, enable_pulse) at every corner at 0 and 70 C and 1.14 and
+       1.26 V, and the startup bench (startup_pulse) after a ramp. Both also print the time
+       after which the period stays within 1% of its settled value.
    * - R3
      - All seven ring nodes start low at power-up and float while disabled, so several edges
        can run at once (a recorded three-edge start merged over five cycles, with pulses of
        about 15% of the period). RDY alone does not keep that from OUT.
      - high
-     - While RDY is low one device holds OSC at a rail, and RDY rises at least six stage delays
-       after IOSC returns; the ring gains RDY.
-     - To be covered by the shortest pulse at OUT after power-up (startup bench) and after
-       enable, at every corner; not built yet.
+     - While RDY is low a PMOS holds OSC high, so the other stages settle to alternate rails
+       and the ring starts with one edge. RDY rises after a delay node, 12 to 19 stage delays
+       after IOSC is back. OUT is gated by a NAND with RDY in the buffer.
+     - The shortest pulse at OUT over the first 20 cycles after power-up (startup_pulse) and
+       after enable (enable_pulse), every corner at 0 and 70 C and 1.14 and 1.26 V. The enable
+       bench prints RDY's delay in stage delays.
    * - R4
      - A transistor co-simulation of the whole 396-cycle trim search (12.1 ms) costs about 27
        minutes of one thread, and with long EN pulses at five corners CI outgrows its time.
@@ -181,7 +185,13 @@ limit was eased. The rows whose cover is not built yet stand in signoff/pending 
        so on return the start-up has too little drive while a hold-node RDY reads ready, and
        the loop regenerates from picoamps for milliseconds.
      - medium
-     - RDY comes from a node that is high only while the loop carries current, and its fall
-       re-arms X.
-     - To be covered by the dip bench (1.2 to 0.5 V for 2 ms and back, EN high) at ss_cold and
-       ff_hot; not built yet.
+     - RDY is EN and a delay node D, which restarts from VSS whenever X falls. X is pulled up
+       by the PB copies through a device gated by the derived segment's gate, so it can rise
+       only while the mirror carries current. On the rail's return X sits near the dipped
+       level, below its sense threshold, so RDY falls and the kick fires again. EN low re-arms
+       X through its own device.
+     - The dip bench (dip_restart, dip_ready) at ss_cold and ff_hot, the restart bench at
+       tt, ss_cold and ff_hot for EN low 1 us, 30 us and 1 ms, and fault_enable (the EN
+       re-arm device left out), which restart must catch. Simulated at 0.5 V the loop does not
+       stop: it keeps 4% of its live current at ss_cold and 22% at ff_hot, so the dip bench
+       sees no stopped loop.
