@@ -18,19 +18,50 @@ cload out 0 30f
 
 .option method=gear reltol=1e-4
 
-* The first edge comes near 100 us at every corner, so 400 us are run first. Only when OUT has
-* not swung rail to rail after the ramp is the whole 1.2 ms run again from zero. The 50 ns step
-* ceiling avoids the time step too small that 100 ns met now and then at the supply node.
+* The first edge comes 200 to 320 us after the ramp starts on the schematic, and the pulses are
+* judged over the 20 cycles that follow it, so the run stops at checkpoints. Each is set where
+* the edges seen so far predict the 21st rising edge after the ramp, and the record ends there.
+* With fewer than 21 edges by 2 ms the record is written as it is, and the measure fails. A run
+* stopped on a time step too small makes no more progress, so the loop ends there as well. The
+* 50 ns step ceiling avoids the time step too small that 100 ns met now and then at the supply
+* node.
 .control
 save v(out) v(vdd) v(xdut.iosc)
-tran 50n 400u
-let late = time gt 110u
-let final = v(vdd)[length(v(vdd)) - 1]
-let high = vecmax(v(out) * late)
-let low = vecmin(v(out) + 10 * (1 - late))
-if (high lt 0.9 * final) or (low gt 0.1 * final)
-  tran 50n 1.2m
+let checkpoint = 400u
+stop when time > $&checkpoint
+tran 50n 2.2m
+
+let previous = 0
+while 1
+  let n = length(time)
+  let now = time[n - 1]
+  if now le previous
+    break
+  end
+  let previous = now
+  let level = v(vdd)[n - 1]
+  let above = v(out) gt 0.5 * level
+  let rises = ((above[1, n - 1] - above[0, n - 2]) gt 0) * (time[1, n - 1] gt 110u)
+  let count = mean(rises) * (n - 1)
+  let moments = rises * time[1, n - 1]
+  let last = vecmax(moments)
+  let period = last - vecmax(moments * (moments lt last))
+  if (count ge 21) or (now ge 2m)
+    break
+  end
+
+  let checkpoint = now + 50u
+  if count ge 2
+    let checkpoint = last + (21.1 - count) * period
+  end
+  if checkpoint lt now + 5u
+    let checkpoint = now + 5u
+  end
+  delete all
+  stop when time > $&checkpoint
+  resume
 end
+
 write startup.raw v(out) v(vdd) v(xdut.iosc)
 .endc
 

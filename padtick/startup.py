@@ -1,4 +1,4 @@
-"""Start-up figures from the startup bench's record: bias settling and the first full-swing edge."""
+"""Start-up figures: bias settling, the first full-swing edge and the first cycles after it."""
 
 import argparse
 import sys
@@ -8,6 +8,12 @@ import numpy as np
 from padtick import measure
 
 LOW, HIGH = 0.1, 0.9
+
+# cycles from the first rising edge in which every pulse is judged
+CYCLES = 20
+
+# last cycles of a record that give the settled period
+TAIL = 3
 
 
 def supply_settled(time, supply, level=0.9):
@@ -19,12 +25,14 @@ def supply_settled(time, supply, level=0.9):
     return time[above[0]]
 
 
-def first_full_swing_edge(time, out, supply):
+def first_full_swing_edge(time, out, supply, after=None):
     """Time of the 50% crossing of the first output edge that runs from below 10% to above 90%
-    of the final supply, or back, with both ends after the supply has settled. An output that
-    only follows the supply up during the ramp is no edge."""
+    of the final supply, or back, with both ends after the supply has settled and after the
+    given time. An output that only follows the supply up during the ramp is no edge."""
     final = supply[-1]
     ready = supply_settled(time, supply)
+    if after is not None:
+        ready = max(ready, after)
     state, left = None, None
     for index in range(len(time)):
         level = out[index] / final
@@ -34,7 +42,7 @@ def first_full_swing_edge(time, out, supply):
         if state is not None and now != state and time[left] >= ready:
             return half_crossing(time[left:index + 1], out[left:index + 1], 0.5 * final)
         state, left = now, index
-    raise measure.MeasureError("no full-swing output edge after the supply ramp")
+    raise measure.MeasureError("no full-swing output edge after the start")
 
 
 def half_crossing(time, signal, level):
@@ -57,6 +65,57 @@ def bias_settled(time, node, window=100e-6, band=4e-3):
     return time[outside[-1] + 1]
 
 
+# the first cycles
+
+def edges(time, out, supply, after):
+    """Rising and falling mid-supply crossings of the output after the given time."""
+    final = supply[-1]
+    rising, falling = measure.crossings(time, out, 0.5 * final, 0.1 * final)
+    return rising[rising > after], falling[falling > after]
+
+
+def settled_period(rising, cycles=TAIL):
+    """Mean period of the last cycles. They must agree within measure.SETTLED, or the
+    oscillator is still settling and there is no settled period to judge against."""
+    if len(rising) < cycles + 1:
+        raise measure.MeasureError(f"{len(rising)} rising edges, {cycles + 1} needed for the settled period")
+    periods = np.diff(rising[-cycles - 1:])
+    period = periods.mean()
+    if periods.max() - periods.min() > measure.SETTLED * period:
+        raise measure.MeasureError(f"the last {cycles} periods run from {periods.min():.6g} to "
+                                   f"{periods.max():.6g} s, so the oscillator has not settled")
+    return period
+
+
+def pulses(rising, falling, cycles=CYCLES):
+    """High and low times of the first cycles, from the first rising edge on."""
+    if len(rising) < cycles + 1:
+        raise measure.MeasureError(f"{len(rising)} rising edges, {cycles + 1} needed for {cycles} cycles")
+    highs, lows = [], []
+    for begin, end in zip(rising[:cycles], rising[1:cycles + 1]):
+        inside = falling[(falling > begin) & (falling < end)]
+        if len(inside) != 1:
+            raise measure.MeasureError(f"{len(inside)} falling edges in the cycle from {begin:.6g} s")
+        highs.append(inside[0] - begin)
+        lows.append(end - inside[0])
+    return np.array(highs), np.array(lows)
+
+
+def shortest_pulse(rising, falling, period, cycles=CYCLES):
+    """Shortest high or low time of the first cycles, as a share of the settled period."""
+    highs, lows = pulses(rising, falling, cycles)
+    return min(highs.min(), lows.min()) / period
+
+
+def settling(rising, period, band=measure.SETTLED):
+    """Rising edge from which every period stays within band of the settled period."""
+    periods = np.diff(rising)
+    outside = np.flatnonzero(np.abs(periods / period - 1) > band)
+    if len(outside) == 0:
+        return rising[0]
+    return rising[outside[-1] + 1]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("raw")
@@ -67,13 +126,21 @@ def main(argv=None):
     try:
         record = measure.read_transient(options.raw)
         time = record["time"]
-        edge = first_full_swing_edge(time, measure.vector(record, options.out), measure.vector(record, options.supply))
+        out = measure.vector(record, options.out)
+        supply = measure.vector(record, options.supply)
+        edge = first_full_swing_edge(time, out, supply)
         bias = bias_settled(time, measure.vector(record, options.bias))
+        rising, falling = edges(time, out, supply, supply_settled(time, supply))
+        period = settled_period(rising)
+        pulse = shortest_pulse(rising, falling, period)
+        settled = settling(rising, period)
     except (measure.MeasureError, measure.RawFileError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"bias_us = {bias * 1e6:.3f}")
     print(f"edge_us = {edge * 1e6:.3f}")
+    print(f"pulse_pct = {pulse * 100:.2f}")
+    print(f"settle_us = {settled * 1e6:.3f}")
     return 0
 
 

@@ -1,0 +1,73 @@
+* dip: the rail falls to 0.5 V for 2 ms under the running oscillator, with EN on the rail
+
+.include ../cells/padtick.spice
+
+* supply with its source impedance, 10 us edges
+vsup vsrc 0 pwl(0 {vdd} 40u {vdd} 50u 0.5 2.05m 0.5 2.06m {vdd})
+rsup vsrc vdd 10
+
+* mid code 16 from the hub, through its drivers' resistance
+rtrim4 vdd trim4 1k
+rtrim3 0 trim3 1k
+rtrim2 0 trim2 1k
+rtrim1 0 trim1 1k
+rtrim0 0 trim0 1k
+
+* EN tied to the rail through 1 kOhm
+ren vdd en 1k
+
+xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out padtick
+
+* counter input
+cload out 0 30f
+
+* The run starts from the live operating point, as the osc bench does, with the start-up's
+* hold and delay nodes set high.
+.nodeset v(xdut.xcore.pb)={vdd - 0.3} v(xdut.iosc)=0.2 v(xdut.vbn)=0.2 v(xdut.vbp)={vdd - 0.45}
++ v(xdut.xcore.xbias.x)={vdd} v(xdut.xcore.xbias.d)={vdd}
+.ic v(xdut.osc)=0 v(xdut.xring.n1)={vdd} v(xdut.xring.n2)=0 v(xdut.xring.n3)={vdd}
++ v(xdut.xring.n4)=0 v(xdut.xring.n5)={vdd} v(xdut.xring.n6)=0
+
+.option method=gear reltol=1e-4
+
+* The run stops at checkpoints and ends at the first one after OUT's first rising edge after
+* the rail is back. With no edge 1.2 ms after that the record is written as it is, and the
+* measure fails.
+* The measure counts the loop as stopped while IOSC is more than 150 mV below its level before
+* the dip, about two decades of current, and reports how long RDY is high meanwhile. At 0.5 V
+* the loop does not stop. IOSC falls by 95 mV at ss_cold and by 58 mV at ff_hot (schematic
+* runs), so that time reads zero because there is no stopped loop to hold RDY against. The
+* restart on the rail's return is the real test here.
+* A run stopped on a time step too small makes no more progress, so the loop ends there too.
+.control
+save v(out) v(vdd) v(xdut.rdy) v(xdut.iosc)
+let supply = @vsup[pwl]
+let level = supply[1]
+let back = supply[8]
+let checkpoint = back + 100u
+stop when time > $&checkpoint
+tran 50n 4m
+
+let previous = 0
+while 1
+  let n = length(time)
+  let now = time[n - 1]
+  if now le previous
+    break
+  end
+  let previous = now
+  let above = v(out) gt 0.5 * level
+  let rises = ((above[1, n - 1] - above[0, n - 2]) gt 0) * (time[1, n - 1] gt back)
+  if (vecmax(rises) gt 0) or (now ge back + 1.2m)
+    break
+  end
+  let checkpoint = now + 50u
+  delete all
+  stop when time > $&checkpoint
+  resume
+end
+
+write dip.raw v(out) v(vdd) v(xdut.rdy) v(xdut.iosc)
+.endc
+
+.end

@@ -1,0 +1,283 @@
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from padtick import enable, measure, spice
+
+CASES_FOLDER = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(CASES_FOLDER))
+import make_enable_cases as cases  # noqa: E402
+
+ROOT = CASES_FOLDER.parent.parent
+CASES = Path(tempfile.mkdtemp(prefix="padtick-enable-cases-"))
+subprocess.run([sys.executable, CASES_FOLDER / "make_enable_cases.py", CASES], check=True)
+
+STAGE = cases.PERIOD / 14
+
+
+# enable
+
+def test_enable_figures():
+    figures = enable.enable_figures(cases.enable_record())
+    assert figures["edge_us"] == pytest.approx(150.0, abs=0.01)
+    assert figures["pulse_pct"] == pytest.approx(50.0, abs=0.01)
+    assert figures["settle_us"] == pytest.approx(1e6 * cases.SETTLE, abs=0.01)
+    delay = cases.READY - cases.IOSC_TAU * np.log(10)
+    assert figures["ready_stages"] == pytest.approx(delay / STAGE, abs=0.01)
+    # OUT reaches 10% 40% of its 50 ns edge after its mid-rail crossing
+    assert figures["stop_periods"] == pytest.approx((cases.OUT_DELAY + 0.4 * cases.EDGE) / cases.PERIOD, rel=1e-3)
+    assert figures["stop_edges"] == 0
+
+
+@pytest.mark.parametrize("short, share", [
+    ([(6, "high", 9e-6)], 30.0),
+    ([(8, "low", 8.4e-6)], 28.0),
+    ([(3, "high", 9e-6), (10, "low", 8.4e-6)], 28.0),
+    ([(3, "low", 8.4e-6), (10, "high", 9e-6)], 28.0),
+    ([(3, "high", 8.4e-6), (10, "low", 9e-6)], 28.0),
+])
+def test_enable_shortest_pulse(short, share):
+    figures = enable.enable_figures(cases.enable_record(short=short))
+    assert figures["pulse_pct"] == pytest.approx(share, abs=0.01)
+
+
+def test_pulse_after_twenty_cycles_is_not_judged():
+    figures = enable.enable_figures(cases.enable_record(short=[(21, "high", 3e-6)]))
+    assert figures["pulse_pct"] == pytest.approx(50.0, abs=0.01)
+
+
+def test_edge_after_en_falls_is_counted():
+    figures = enable.enable_figures(cases.enable_record(added=True))
+    assert figures["stop_edges"] == 1
+    assert figures["stop_periods"] == pytest.approx((cases.OUT_DELAY + 0.4 * cases.EDGE) / cases.PERIOD, rel=1e-3)
+
+
+def test_enable_without_fall_fails():
+    record = cases.enable_record()
+    record["v(en)"] = np.maximum.accumulate(record["v(en)"])
+    with pytest.raises(measure.MeasureError, match="0 falling edges of v\\(en\\)"):
+        enable.enable_figures(record)
+
+
+def test_enable_record_ending_at_the_fall_fails():
+    record = cases.enable_record()
+    keep = record["time"] < record["time"][-1] - 40e-6
+    with pytest.raises(measure.MeasureError, match="less than a period"):
+        enable.enable_figures({name: values[keep] for name, values in record.items()})
+
+
+def test_too_few_cycles_before_the_fall_fail():
+    record = cases.enable_record()
+    late = record["time"] > cases.EN_RISE + 500e-6
+    record["v(en)"] = np.where(late, 0.0, record["v(en)"])
+    with pytest.raises(measure.MeasureError, match="needed for 20 cycles"):
+        enable.enable_figures(record)
+
+
+def test_ready_before_iosc_is_negative():
+    time = np.linspace(0, 200e-6, 2001)
+    iosc = np.clip((time - 10e-6) / 100e-6, 0, 1) * 0.2
+    rdy = np.where(time > 80e-6, 1.2, 0.0)
+    # IOSC reaches 0.18 V at 100 us, RDY rises at 80 us
+    delay = enable.ready_delay(time, iosc, rdy, 5e-6, 0.2, 1.2)
+    assert delay == pytest.approx(-20e-6, abs=0.2e-6)
+
+
+# restart
+
+@pytest.mark.parametrize("width", [1e-6, 30e-6, 1e-3])
+def test_restart_edge(width):
+    figures = enable.restart_figures(cases.restart_record(width))
+    assert figures["edge_us"] == pytest.approx(1e6 * cases.RESTART_EDGE, abs=0.01)
+
+
+def test_restart_without_return_fails():
+    record = cases.restart_record(30e-6)
+    record["v(en)"] = np.minimum.accumulate(record["v(en)"])
+    with pytest.raises(measure.MeasureError, match="0 rising edges of v\\(en\\)"):
+        enable.restart_figures(record)
+
+
+# dip
+
+def test_dip_with_ready_held_through_a_stopped_loop():
+    figures = enable.dip_figures(cases.dip_record(0.2, cases.DIP_BACK + 1e-6))
+    assert figures["edge_us"] == pytest.approx(1e6 * cases.DIP_EDGE, abs=0.01)
+    # IOSC is 150 mV down 425 us in, and RDY falls at 2056 us
+    assert figures["stopped_ready_us"] == pytest.approx(2056 - 425, abs=0.5)
+    assert figures["drop_mv"] == pytest.approx(200, abs=0.01)
+
+
+def test_dip_with_ready_low_before_the_loop_stops():
+    figures = enable.dip_figures(cases.dip_record(0.2, 300e-6))
+    assert figures["stopped_ready_us"] == 0
+    assert figures["edge_us"] == pytest.approx(1e6 * cases.DIP_EDGE, abs=0.01)
+
+
+def test_dip_with_running_loop():
+    figures = enable.dip_figures(cases.dip_record(0.09, cases.DIP_BACK + 1e-6))
+    assert figures["stopped_ready_us"] == 0
+    assert figures["drop_mv"] == pytest.approx(90, abs=0.01)
+
+
+def test_no_dip_fails():
+    record = cases.dip_record(0.09, cases.DIP_BACK + 1e-6)
+    record["v(vdd)"] = np.full_like(record["time"], cases.VDD)
+    with pytest.raises(measure.MeasureError, match="does not dip"):
+        enable.dip_figures(record)
+
+
+def test_dip_from_an_unsettled_rail_fails():
+    record = cases.dip_record(0.09, cases.DIP_BACK + 1e-6)
+    record["v(vdd)"] = np.where(record["time"] < 30e-6, 1.0, record["v(vdd)"])
+    with pytest.raises(measure.MeasureError, match="settled rail"):
+        enable.dip_figures(record)
+
+
+def test_dip_without_edge_after_return_fails():
+    record = cases.dip_record(0.09, cases.DIP_BACK + 1e-6)
+    record["v(out)"] = np.where(record["time"] > cases.DIP_BACK, 0.0, record["v(out)"])
+    with pytest.raises(measure.MeasureError, match="no full-swing output edge"):
+        enable.dip_figures(record)
+
+
+# standby
+
+def test_standby_current():
+    figures = enable.standby_figures(cases.standby_record())
+    assert figures["current_na"] == pytest.approx(cases.STANDBY_NA, rel=1e-6)
+
+
+def test_standby_current_still_settling_fails():
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        enable.standby_figures(cases.standby_record(tau=5e-3))
+
+
+def test_short_standby_record_fails():
+    with pytest.raises(measure.MeasureError, match="two windows"):
+        enable.standby_figures(cases.standby_record(stop=1.5e-3))
+
+
+def test_small_current_is_held_to_the_floor():
+    time = np.linspace(0, 3e-3, 3001)
+    # 0.30 nA rising to 0.33 nA: 10% but only 0.03 nA
+    current = -1e-9 * (0.30 + 0.01 * time / 1e-3)
+    assert enable.standby_current(time, current) == pytest.approx(-0.325e-9, rel=1e-6)
+
+
+# command line
+
+def run_command(*arguments):
+    return subprocess.run([sys.executable, "-m", "padtick.enable", *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("bench, names", [
+    ("enable", ["edge_us", "pulse_pct", "settle_us", "ready_stages", "stop_periods", "stop_edges"]),
+    ("restart", ["edge_us"]),
+    ("dip", ["edge_us", "stopped_ready_us", "drop_mv"]),
+    ("standby", ["current_na"]),
+])
+def test_command_prints_figures(bench, names):
+    done = run_command(bench, CASES / f"{bench}.raw")
+    assert done.returncode == 0, done.stderr
+    assert [line.split(" = ")[0] for line in done.stdout.splitlines()] == names
+    values = spice.values(done.stdout)
+    assert all(np.isfinite(list(values.values())))
+
+
+def test_command_reads_the_known_answer():
+    values = spice.values(run_command("enable", CASES / "enable.raw").stdout)
+    assert values["edge_us"] == pytest.approx(150.0, abs=0.01)
+    values = spice.values(run_command("standby", CASES / "standby.raw").stdout)
+    assert values["current_na"] == pytest.approx(cases.STANDBY_NA, rel=1e-5)
+
+
+@pytest.mark.parametrize("bench", ["enable", "restart", "dip", "standby"])
+@pytest.mark.parametrize("damage", ["truncated", "garbled"])
+def test_command_fails_on_a_broken_file(bench, damage):
+    done = run_command(bench, CASES / f"{bench}_{damage}.raw")
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert done.stderr.startswith("error: ")
+
+
+def test_command_fails_on_a_missing_file():
+    done = run_command("enable", CASES / "absent.raw")
+    assert done.returncode != 0
+    assert "no such raw file" in done.stderr
+
+
+def test_command_fails_on_the_wrong_record():
+    done = run_command("enable", CASES / "standby.raw")
+    assert done.returncode != 0
+    assert "no vector v(out)" in done.stderr
+
+
+# the decks as command benches
+
+class FakeBench:
+    temp, vdd, netlist, top = 27.0, 1.2, Path("/runs/cells.spice"), ".subckt padtick\n.ends padtick\n"
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def header_file(self, temp, vdd):
+        return self.folder / "header.spice"
+
+
+def test_command_deck_puts_signoff_cells_in_place():
+    text = enable.command_deck("restart", Path("/runs/header.spice"), Path("/runs/cells.spice"),
+                               ".subckt padtick\n.ends padtick\n", "40n", {"width": "1m"})
+    assert enable.CELLS not in text
+    assert ".include /runs/header.spice\n.include /runs/cells.spice\n\n.subckt padtick" in text
+    assert "\ntran 40n " in text and "\ntran 50n " not in text
+    assert text.endswith(".param width=1m\n.end\n")
+    # the deck's own default comes first, so the parameter set after it wins
+    assert text.index(".param width=30u") < text.index(".param width=1m")
+
+
+def failing_run(failures):
+    """A stand-in for spice.run that fails with the given messages in turn, then writes a record."""
+    calls = []
+
+    def run(text, folder, name, timeout):
+        calls.append(re.search(r"^tran (\S+)", text, re.M)[1])
+        if len(calls) <= len(failures):
+            raise spice.SimulationError(failures[len(calls) - 1])
+        (folder / "restart.raw").write_bytes(cases.binary(cases.restart_record(30e-6), "stand-in"))
+    return run, calls
+
+
+def test_stopped_run_is_taken_again_at_a_finer_ceiling(tmp_path):
+    run, calls = failing_run(["ngspice failed: Timestep too small"])
+    record = enable.simulate("restart", FakeBench(tmp_path), {"width": "30u"}, run=run)
+    assert calls == ["50n", "40n"]
+    assert enable.restart_figures(record)["edge_us"] == pytest.approx(1e6 * cases.RESTART_EDGE, abs=0.01)
+
+
+def test_other_failure_is_not_run_again(tmp_path):
+    run, calls = failing_run(["ngspice failed: source stepping failed"])
+    with pytest.raises(spice.SimulationError, match="source stepping"):
+        enable.simulate("restart", FakeBench(tmp_path), {"width": "30u"}, run=run)
+    assert calls == ["50n"]
+
+
+def test_every_ceiling_stopped_fails(tmp_path):
+    run, calls = failing_run(["ngspice failed: Timestep too small"] * 3)
+    with pytest.raises(spice.SimulationError, match="Timestep too small"):
+        enable.simulate("restart", FakeBench(tmp_path), {"width": "30u"}, run=run)
+    assert calls == ["50n", "40n", "25n"]
+
+
+def test_command_bench_needs_signoff():
+    done = subprocess.run([sys.executable, "-m", "padtick.enable", "restart"], cwd=ROOT, capture_output=True,
+                          text=True, env={"PATH": "/usr/bin:/bin"})
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "not set" in done.stderr
