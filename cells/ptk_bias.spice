@@ -193,9 +193,9 @@ xxi_p XB X VDD VDD sg13_lv_pmos w=2u l=0.5u
 xxi_n XB X VSS VSS sg13_lv_nmos w=0.15u l=20u
 
 * ready delay
-* Four PB units charge D into 216 fF, so RDY rises about 12 to 19 ring stage delays after IOSC
-* is back. Both delays go as C / I, so the ratio holds over the corners. D restarts from VSS
-* whenever X falls.
+* Four PB units charge D into 216 fF, so RDY rises 8 to 19 ring stage delays after IOSC is
+* back (enable bench, every corner at 0 and 70 C). Both delays go as C / I, so the ratio moves
+* only two to one over the corners. D restarts from VSS whenever X falls.
 xmpd_1 D PB VDD VDD sg13_lv_pmos w=2u l=10u
 xmpd_2 D PB VDD VDD sg13_lv_pmos w=2u l=10u
 xmpd_3 D PB VDD VDD sg13_lv_pmos w=2u l=10u

@@ -166,7 +166,7 @@ limit was eased. The rows whose cover is not built yet stand in signoff/pending 
        about 15% of the period). RDY alone does not keep that from OUT.
      - high
      - While RDY is low a PMOS holds OSC high, so the other stages settle to alternate rails
-       and the ring starts with one edge. RDY rises after a delay node, 12 to 19 stage delays
+       and the ring starts with one edge. RDY rises after a delay node, 8 to 19 stage delays
        after IOSC is back. OUT is gated by a NAND with RDY in the buffer.
      - The shortest pulse at OUT over the first 20 cycles after power-up (startup_pulse) and
        after enable (enable_pulse), every corner at 0 and 70 C and 1.14 and 1.26 V. The enable

@@ -253,8 +253,9 @@ The hold node half high at ff_hot
 RDY two stage delays after the bias
    With RDY taken straight from X it rose about two ring stage delays after IOSC reached half
    its live value at tt. The ring's nodes happened to be settled by then, but nothing held
-   that. A delay node charged by four PB copies into a 12 by 12 um MIM now releases RDY, 12
-   to 19 stage delays after IOSC is back at tt, ss_cold and ff_hot.
+   that. A delay node charged by four PB copies into a 12 by 12 um MIM now releases RDY, 8
+   to 19 stage delays after IOSC is back over every corner at 0 and 70 C and 1.14 and 1.26 V
+   (enable bench on the schematic).
 
 Standby leakage at ff_hot
    With PB at VDD the trim units still leaked about 15 nA into IOSC at ff, 70 C, 1.26 V. The

@@ -83,6 +83,19 @@ def leaf_netlist(path, leaves=("ptk_core", "ptk_ring", "ptk_buf")):
     return path
 
 
+EXTRACTED_BIAS = re.compile(r"\bxbias_\w+", re.I)
+
+
+def core_names(text, netlist):
+    """The deck with ptk_core's inner bias nets named as the netlist has them. The extracted core
+    is flat, and signoff keeps each net's schematic path with underscores (xbias_x for xbias.x),
+    while a dotted name that is not there stops ngspice on the .nodeset line. A netlist that is
+    not there is left for ngspice's .include to refuse."""
+    if netlist is None or not Path(netlist).is_file() or not EXTRACTED_BIAS.search(Path(netlist).read_text()):
+        return text
+    return re.sub(r"(xcore\.)xbias\.(\w+)", r"\1xbias_\2", text)
+
+
 def oscillator(header, netlist, code, stop, top=None, step=STEPS[0]):
     """A whole deck for one run. With no netlist the top file is included with its leaves."""
     if not 0 <= code <= 31:
@@ -97,7 +110,7 @@ def oscillator(header, netlist, code, stop, top=None, step=STEPS[0]):
         level = "vdd" if code >> bit & 1 else "0"
         trims.append(f"rtrim{bit} {level} trim{bit} 1k")
 
-    return f"""* padtick whole oscillator at trim code {code}
+    return core_names(f"""* padtick whole oscillator at trim code {code}
 
 .include {header}
 {cells}
@@ -133,7 +146,7 @@ write osc.raw v(out) v(vdd) i(vsup)
 .endc
 
 .end
-"""
+""", netlist)
 
 
 def run_measured(write_deck, folder, name, expected_hz, label):

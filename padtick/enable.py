@@ -194,7 +194,7 @@ def command_deck(name, header, netlist, top, ceiling, parameters):
     body, end = text.rstrip().rsplit("\n", 1)
     if end.strip().lower() != ".end":
         raise spice.SimulationError(f"benches/{name}.sp does not close with .end")
-    return f"{body}\n{settings}.end\n"
+    return deck.core_names(f"{body}\n{settings}.end\n", netlist)
 
 
 def simulate(name, bench, parameters, run=spice.run):

@@ -128,7 +128,7 @@ def core_deck(header, netlist, vdd):
     for code in CODES:
         steps += [f"alter vt{bit} dc={level:g}" for bit, level in trim_levels(code, vdd).items()]
         steps += ["op", "let current = vsense#branch", f"echo iosc_{code} = $&current"]
-    return f"""* ptk_core at every trim code into the ring's reference diode
+    return deck.core_names(f"""* ptk_core at every trim code into the ring's reference diode
 
 .include {header}
 .include {netlist}
@@ -150,7 +150,7 @@ vsense iosc diode 0
 .endc
 
 .end
-"""
+""", netlist)
 
 
 def ring_cell(top=None):
@@ -207,7 +207,7 @@ def noise_deck(header, netlist, vdd, code=MID_CODE):
     """
     sources = "\n".join(f"vt{bit} trim{bit} 0 dc {level:g}" + (" ac 1" if bit == 4 else "")
                         for bit, level in trim_levels(code, vdd).items())
-    return f"""* starving current noise of a ring stage, core at code {code}
+    return deck.core_names(f"""* starving current noise of a ring stage, core at code {code}
 
 .include {header}
 .include {netlist}
@@ -239,7 +239,7 @@ wrdata noise.txt density
 .endc
 
 .end
-"""
+""", netlist)
 
 
 # running the decks

@@ -274,3 +274,16 @@ def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
     with pytest.raises(spice.SimulationError):
         bench.simulate(16, 27.0, 1.2, 32768.0)
     assert len(calls) == 1
+
+
+def test_core_names_follow_the_extracted_core(tmp_path):
+    text = ".nodeset v(xdut.xcore.pb)=1 v(xdut.xcore.xbias.x)=1 v(xcore.xbias.d)=1\n"
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt ptk_core VDD VSS\nxbias VDD VSS EN PB RDY ENB ptk_bias\n.ends\n")
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt ptk_core VDD VSS\nX19 xbias_xb xbias_x VDD VDD sg13_lv_pmos w=2u l=0.5u\n.ends\n")
+    assert deck.core_names(text, schematic) == text
+    assert deck.core_names(text, None) == text
+    renamed = deck.core_names(text, extracted)
+    assert "v(xdut.xcore.xbias_x)=1" in renamed and "v(xcore.xbias_d)=1" in renamed
+    assert "v(xdut.xcore.pb)=1" in renamed and "xbias." not in renamed
