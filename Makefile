@@ -109,6 +109,13 @@ model-plots:
 model-records: model-grid model-mismatch model-record
 	$(MAKE) model-codes model-plots
 
+# the datasheet's enable waveform, from one run of the enable bench at tt, 27 C, 1.2 V
+.PHONY: enable-plot
+ENABLE_RUN := build/signoff/padtick.sim.enable/spec/enable/tt_temp_27.0_vdd_1.2
+enable-plot: gds | $(READY)
+	signoff sim signoff/padtick.toml enable --corner tt --at temp=27 --at vdd=1.2 --samples 0
+	$(PYTHON) -m padtick.enable_plot $(ENABLE_RUN)/enable.raw doc/enable.png
+
 # the trim-search logic: its bench around the model's table and its reset test in Icarus, then
 # the kit's stock OpenROAD flow
 .PHONY: logic flow

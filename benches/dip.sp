@@ -21,10 +21,12 @@ xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out padtick
 * counter input
 cload out 0 30f
 
-* The run starts from the live operating point, as the osc bench does, with the start-up's
-* hold and delay nodes set high.
+* The run starts from the live operating point, as the osc bench does.
 .nodeset v(xdut.xcore.pb)={vdd - 0.3} v(xdut.iosc)=0.2 v(xdut.vbn)=0.2 v(xdut.vbp)={vdd - 0.45}
-+ v(xdut.xcore.xbias.x)={vdd} v(xdut.xcore.xbias.d)={vdd}
+* The start-up's hold and delay nodes inside the core are left to the operating point: the
+* loop current alone holds both at the rail (every corner at 0 and 70 C and 1.14 and 1.26 V,
+* schematic and extracted), and a plain deck can't name them on both netlists, because the
+* extracted core under xdut.xcore keeps them as xbias_x and xbias_d.
 .ic v(xdut.osc)=0 v(xdut.xring.n1)={vdd} v(xdut.xring.n2)=0 v(xdut.xring.n3)={vdd}
 + v(xdut.xring.n4)=0 v(xdut.xring.n5)={vdd} v(xdut.xring.n6)=0
 
@@ -32,7 +34,7 @@ cload out 0 30f
 
 * The run stops at checkpoints and ends at the first one after OUT's first rising edge after
 * the rail is back. With no edge 1.2 ms after that the record is written as it is, and the
-* measure fails.
+* measure gives that span, a lower bound that fails the row.
 * The measure counts the loop as stopped while IOSC is more than 150 mV below its level before
 * the dip, about two decades of current, and reports how long RDY is high meanwhile. At 0.5 V
 * the loop does not stop. IOSC falls by 95 mV at ss_cold and by 58 mV at ff_hot (schematic

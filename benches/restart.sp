@@ -41,7 +41,7 @@ cload out 0 30f
 
 * The run stops at checkpoints and ends at the first one after OUT's first rising edge after
 * EN returns. With no edge 1.2 ms after EN the record is written as it is, and the measure
-* fails.
+* gives that span, a lower bound that fails the row.
 * A run stopped on a time step too small makes no more progress, so the loop ends there too.
 .control
 save v(out) v(vdd) v(en)

@@ -282,6 +282,25 @@ Enable from a standby operating point ran 1.2% fast
    from the design. Decks that start in standby ramp the rail with EN low from zero (uic) and
    take no standby operating point.
 
+Plain decks named the start-up's inner nodes on the extracted core
+   The osc and dip decks set the start-up's hold and delay nodes high in their .nodeset as
+   xdut.xcore.xbias.x and xdut.xcore.xbias.d. The extracted core is flat and keeps those nets
+   as xbias_x and xbias_d, and signoff rewrites such a path for a cell placed at the top of a
+   deck (xcore.xbias.x in the core's own bench) but not two levels down, so every osc and dip
+   run on the extracted core stopped on ".nodeset syntax error" in the sign-off run on commit
+   b574044; the schematic runs had passed. The operating point needs neither node: with PB,
+   IOSC and the ring's bias lines set near their levels it finds X and D at the rail from the
+   loop current alone, at every corner at 0 and 70 C and 1.14 and 1.26 V on both netlists, and
+   the two decks now leave them out. The Python decks rename them through deck.core_names.
+
+A restart that never came was an error, not a figure
+   With EN's re-arm left out (fault_enable), the restart bench at ss_cold after a 1 us pulse
+   gave no output edge in the 1.2 ms that the deck runs on, and the measure stopped with "no
+   full-swing output edge", so the run gave no value and the fault counted as not caught (same
+   sign-off run). A record that runs its whole 1.2 ms with no edge now gives that span, a lower
+   bound that fails the 1000 us row; a shorter record, such as a run stopped on a time step too
+   small, is still an error. The dip bench reads its restart the same way.
+
 Crossings
 ---------
 

@@ -20,6 +20,9 @@ RETURN_BAND = 0.02
 # IOSC this far below its live level is about two decades of current, so the loop counts as stopped
 STOP_DROP = 0.15
 
+# The restart and dip decks run on this long after the return when no edge comes
+SILENT_SPAN = 1.2e-3
+
 # Step ceilings tried in turn. The kit's MOS models stop a run now and then on a time step too
 # small at VDD while ENB switches or RDY rises. Which runs stop moves with the ceiling (three of
 # the 20 enable runs at 50 ns, three others at 40 ns), so a stopped run is taken again at a finer one.
@@ -120,6 +123,23 @@ def enable_figures(record, out="v(out)", supply="v(vdd)", en="v(en)", rdy="v(xdu
     }
 
 
+def edge_after_return(time, out, rail, back):
+    """First full-swing output edge after the return at back. With none, a record that runs on
+    for SILENT_SPAN after the return gives its end: the restart took longer than the whole span,
+    and the figure is a lower bound. A shorter record, such as a run stopped on a time step too
+    small, is an error."""
+    try:
+        return startup.first_full_swing_edge(time, out, rail, after=back)
+    except measure.MeasureError:
+        span = time[-1] - back
+        if span < SILENT_SPAN * (1 - 1e-6):
+            raise measure.MeasureError(f"no full-swing output edge in the {1e6 * span:.6g} us recorded "
+                                       f"after the return, short of {1e6 * SILENT_SPAN:.6g} us")
+        print(f"no full-swing output edge in the {1e6 * span:.6g} us recorded after the return: "
+              f"the figure is that span, a lower bound", file=sys.stderr)
+        return time[-1]
+
+
 def restart_figures(record, out="v(out)", supply="v(vdd)", en="v(en)"):
     """First full-swing edge after EN returns from one low pulse."""
     time = record["time"]
@@ -128,7 +148,7 @@ def restart_figures(record, out="v(out)", supply="v(vdd)", en="v(en)"):
     back = only_edge(rises, "rising", en)
     if only_edge(falls, "falling", en) >= back:
         raise measure.MeasureError("EN rises before it falls")
-    edge = startup.first_full_swing_edge(time, measure.vector(record, out), rail, after=back)
+    edge = edge_after_return(time, measure.vector(record, out), rail, back)
     return {"edge_us": 1e6 * (edge - back)}
 
 
@@ -155,7 +175,7 @@ def dip_figures(record, out="v(out)", supply="v(vdd)", rdy="v(xdut.rdy)", iosc="
     live = measure.mean(time[:falling[0]], node[:falling[0]])
 
     stopped = (node < live - STOP_DROP) & (measure.vector(record, rdy) > 0.5 * rail)
-    edge = startup.first_full_swing_edge(time, measure.vector(record, out), rail, after=back)
+    edge = edge_after_return(time, measure.vector(record, out), rail, back)
     inside = (time >= down) & (time <= back)
     return {
         "edge_us": 1e6 * (edge - back),

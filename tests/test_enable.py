@@ -103,6 +103,32 @@ def test_restart_without_return_fails():
         enable.restart_figures(record)
 
 
+def silent_after(record, back, span):
+    """The record with OUT low from the return on, run on to span after it."""
+    time = record["time"]
+    extra = np.linspace(time[-1], back + span, 200)[1:]
+    silent = {"time": np.concatenate([time, extra])}
+    for name, values in record.items():
+        if name != "time":
+            silent[name] = np.concatenate([values, np.full_like(extra, values[-1])])
+    silent["v(out)"] = np.where(silent["time"] > back, 0.0, silent["v(out)"])
+    return silent
+
+
+def test_restart_without_edge_gives_the_span():
+    back = cases.EN_FALL + 30e-6
+    record = silent_after(cases.restart_record(30e-6), back, 1.3e-3)
+    figures = enable.restart_figures(record)
+    assert figures["edge_us"] == pytest.approx(1300, abs=0.01)
+
+
+def test_restart_without_edge_in_a_short_record_fails():
+    back = cases.EN_FALL + 30e-6
+    record = silent_after(cases.restart_record(30e-6), back, 1.0e-3)
+    with pytest.raises(measure.MeasureError, match="short of 1200 us"):
+        enable.restart_figures(record)
+
+
 # dip
 
 def test_dip_with_ready_held_through_a_stopped_loop():
@@ -144,6 +170,11 @@ def test_dip_without_edge_after_return_fails():
     record["v(out)"] = np.where(record["time"] > cases.DIP_BACK, 0.0, record["v(out)"])
     with pytest.raises(measure.MeasureError, match="no full-swing output edge"):
         enable.dip_figures(record)
+
+
+def test_dip_without_edge_gives_the_span():
+    record = silent_after(cases.dip_record(0.09, cases.DIP_BACK + 1e-6), cases.DIP_BACK, 1.2e-3)
+    assert enable.dip_figures(record)["edge_us"] == pytest.approx(1200, abs=0.01)
 
 
 # standby
@@ -281,3 +312,17 @@ def test_command_bench_needs_signoff():
     assert done.returncode != 0
     assert done.stdout == ""
     assert "not set" in done.stderr
+
+
+# the datasheet's waveform
+
+def test_enable_plot_writes_a_picture(tmp_path):
+    from padtick import enable_plot
+    png = tmp_path / "enable.png"
+    assert enable_plot.main([str(CASES / "enable.raw"), str(png)]) == 0
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_enable_plot_fails_without_rdy(tmp_path):
+    from padtick import enable_plot
+    assert enable_plot.main([str(CASES / "standby.raw"), str(tmp_path / "standby.png")]) == 1
