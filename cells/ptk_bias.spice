@@ -118,7 +118,8 @@ xmsb4 S GB msb_3 VDD sg13_lv_pmos w=0.15u l=2.51u
 * the weak-inversion diode saturated. Each side is two parallel halves of 1.4/216, drawn ABBA
 * about MNB. Halves of 0.35/108 carried the kit's width sigma and gave 2.95% IOSC spread over
 * 200 samples, against 2.0% with these halves in release 1's loop. The 1500 um2 of gate on NG is the loop's slow pole and puts
-* IOSC within 10% 248 to 330 us after the ramp starts (bias_start, every corner). The
+* IOSC within 10% 176 to 449 us after the ramp starts (bias_start, every corner, sign-off run
+* on commit eca56b1). The
 * testbenches that measure frequency start from the operating point, so only start-up pays.
 xmn2a NG NG VSS VSS sg13_lv_nmos w=1.4u l=216u
 xmn2b NG NG VSS VSS sg13_lv_nmos w=1.4u l=216u
@@ -193,9 +194,10 @@ xxi_p XB X VDD VDD sg13_lv_pmos w=2u l=0.5u
 xxi_n XB X VSS VSS sg13_lv_nmos w=0.15u l=20u
 
 * ready delay
-* Four PB units charge D into 216 fF, so RDY rises 8 to 19 ring stage delays after IOSC is
-* back (enable bench, every corner at 0 and 70 C). Both delays go as C / I, so the ratio moves
-* only two to one over the corners. D restarts from VSS whenever X falls.
+* Four PB units charge D into 216 fF, so RDY rises 11.5 to 24 ring stage delays after IOSC is
+* back (enable bench on the extracted core, every corner at 0 and 70 C and 1.14 and 1.26 V,
+* sign-off run on commit eca56b1). Both delays go as C / I, so the ratio moves only about two
+* to one over the corners. D restarts from VSS whenever X falls.
 xmpd_1 D PB VDD VDD sg13_lv_pmos w=2u l=10u
 xmpd_2 D PB VDD VDD sg13_lv_pmos w=2u l=10u
 xmpd_3 D PB VDD VDD sg13_lv_pmos w=2u l=10u

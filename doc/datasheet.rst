@@ -3,9 +3,11 @@ Padtick datasheet
 
 Padtick is a 32.768 kHz timebase for the always-on domain of a sensor hub on IHP SG13G2, in place
 of the watch crystal that clocks the hub's elapsed-time counter and wake-up timer. It runs from
-the always-on rail (1.14 to 1.26 V) on sg13_lv devices, draws about 270 nA with its output
-driving the counter input, and is trimmed once at 27 C and 1.2 V by a 5-bit code on pins. A
-small synchronous block, the trim-search logic, finds that code at test against a reference
+the always-on rail (1.14 to 1.26 V) on sg13_lv devices, draws about 280 nA with its output
+driving the counter input, and is trimmed once at 27 C and 1.2 V by a 5-bit code on pins. EN,
+from the always-on domain, turns it off to a few nanoamps and back on, and every start, from
+power-up, from EN and after a supply dip, gives full-swing edges with no runt pulse. A small
+synchronous block, the trim-search logic, finds the trim code at test against a reference
 clock.
 
 Every figure under Results comes from the sign-off run named there. Each row says where its
@@ -19,7 +21,8 @@ figure comes from:
 * layout: the trim-search logic placed and routed by the kit's stock OpenROAD flow.
 
 The currents quoted in the text come from design/bias_checks.py and design/delay.py, and the
-model's long records from the make targets named in The model.
+model's long records from the make targets named in The model. Figures under Enable and
+start-up come from the same sign-off run as the Results.
 
 How it works
 ------------
@@ -39,18 +42,195 @@ degeneration is a stack of minimum-width PMOS devices in triode, in two segments
 
 The loop carries about 23 nA a branch. Its NMOS mirror is built from long devices (two
 parallel halves of 1.4/216 a side, with the derived segment's copy as a fifth half), because the
-mirror's mismatch moves IOSC more than any other group. A capacitor-held start-up device injects
-into the mirror's diode node during the supply ramp and is turned off by a copy of the loop
-current.
+mirror's mismatch moves IOSC more than any other group. A start-up device injects a current of
+about the loop's own into the mirror's diode node until copies of the loop current release it;
+Enable and start-up below gives the sequence.
 
 The trim mirror copies the pair's reference unit: 28 base units are always on, and branches of 1,
-2, 4, 8 and 16 units join IOSC through NMOS switches driven by TRIM0 to TRIM4. IOSC is 64.5
-nA at code 16 at tt. Code 0 gives 28/44 of that and code 31 gives 59/44.
+2, 4, 8 and 16 units join through NMOS switches driven by TRIM0 to TRIM4, and the sum reaches
+IOSC through one more NMOS switch, which EN opens. IOSC is 64.5 nA at code 16 at tt. Code 0
+gives 28/44 of that and code 31 gives 59/44.
 
 The ring has seven stages. Each stage's pull-down is starved at IOSC and its pull-up at IOSC/2,
 from reference diodes built as 3 by 3 arrays of stage-size units, and each stage output carries a
 120 fF MIM capacitor. The buffer's first stage is starved 2 to 1 with a long deciding NMOS, so it
-switches cleanly near the ring's own threshold, and a restoring stage and a driver follow.
+switches cleanly near the ring's own threshold, and a restoring stage and a driver follow. The
+restoring stage is a NAND with RDY from the core, so OUT is low while RDY is low, and one PMOS
+holds OSC high while RDY is low.
+
+Enable and start-up
+-------------------
+
+EN is a CMOS level from the always-on domain, active high. With EN low every branch is off: PB
+is pulled to VDD, which stops the loop and every PB copy, the rail gate's divider is opened at
+its bottom, the trim array is cut from IOSC by its series switch and IOSC is clamped to VSS, so
+the ring's reference branches and all seven stages are off. The start-up path is opened by a
+series switch, its hold node X is discharged to VSS, RDY is low, one PMOS holds OSC high and the
+buffer's NAND holds OUT low.
+
+When EN rises, the start-up device drives current into the mirror's diode node NG through two
+0.15/150 limiters, about the loop current at full drive, so the loop rises from below rather
+than overshooting. X is pulled up by eight PB copies through a PMOS whose gate is the derived
+segment's gate GB. GB stays at VDD until the mirror carries current, so X cannot release the
+kick while PB still trails a supply ramp. Once X is high, a delay node charged by four PB copies
+into a 216 fF MIM capacitor releases RDY, 11.5 to 24.1 ring stage delays after IOSC is back
+within 20 mV of its settled level (enable bench, every corner at 0 and 70 C and 1.14 and
+1.26 V). While RDY was low the ring's stages settled to alternate rails with OSC held high, so
+the ring starts with one edge, and OUT's first rising edge comes on the first ring edge.
+
+EN falling pulls RDY low at once, so OUT goes low within nanoseconds and a high pulse cut short
+adds no rising edge. The same sequence runs after power-up, where the hold capacitor keeps X low
+through the ramp, and after a supply dip, where X sits near the dipped rail on the rail's return,
+below its sense threshold, so RDY falls and the kick fires again.
+
+.. image:: enable.png
+   :width: 80%
+
+EN, RDY and OUT in one run of the enable bench at tt, 27 C, 1.2 V, code 16, on the extracted
+core (``make enable-plot`` on commit eca56b1): EN rises at 60 us and the first full-swing edge at
+OUT follows 185 us later. EN falls after twenty cycles, near 880 us, and takes RDY and OUT low
+at once.
+
+The timing below is from the sign-off run named under Results, at every corner at 0 and 70 C and
+1.14 and 1.26 V unless a row says otherwise, on the extracted core with the ring and buffer as
+schematic netlists. The rows are the project's own (signoff/padtick.toml), judged with the
+specification's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Row and limit
+     - Result
+     - Worst at
+   * - Standby current, EN low, tt, 27 C, 1.2 V
+     - standby_tt, at most 5 nA
+     - 2.78 nA
+     - tt
+   * - Standby current, EN low, every corner
+     - standby_corners, at most 50 nA
+     - 0.32 to 39.4 nA
+     - ff_hot, 70 C, 1.26 V
+   * - EN rising to the first full-swing edge, settled rail
+     - enable_start, at most 1000 us
+     - 135 to 255 us
+     - ss_cold, 70 C, 1.14 V
+   * - Shortest high or low pulse over the first 20 cycles after EN, share of the settled period
+     - enable_pulse, at least 25%
+     - 43.9 to 49.9%
+     - ff_hot, 0 C, 1.26 V
+   * - EN falling to OUT below 10% of the rail
+     - disable_low, at most 1 period
+     - at most 0.00067 periods (about 20 ns)
+     - fs, 70 C, 1.14 V
+   * - Rising edges at OUT after EN falls
+     - disable_edges, 0
+     - 0
+     - 
+   * - First full-swing edge after EN low for 1 us, 30 us or 1 ms, at tt, ss_cold and ff_hot
+     - restart, at most 1000 us
+     - 93 to 260 us
+     - ss_cold, 1 ms low
+   * - First full-swing edge after a 100 us supply ramp, from the ramp's start
+     - startup (the specification's), at most 1000 us
+     - 202 to 326 us
+     - ss_cold, 0 C, 1.14 V
+   * - Shortest pulse over the first 20 cycles after power-up
+     - startup_pulse, at least 25%
+     - 46.4 to 49.9%
+     - ff_hot, 0 C, 1.26 V
+   * - First full-swing edge after 2 ms at 0.5 V, from the rail's return, at ss_cold and ff_hot
+     - dip_restart, at most 1000 us
+     - 157 us (ff_hot), 180 us (ss_cold)
+     - ss_cold
+   * - Time with RDY high while the loop is stopped during that dip
+     - dip_ready, 0
+     - 0
+     - 
+
+The dip row reads zero because the loop never stops at 0.5 V: IOSC falls by 95 mV at ss_cold and
+by 58 mV at ff_hot, against the 150 mV (about two decades of current) that the bench counts as
+stopped, so there was no stopped loop for RDY to be judged against. On the rail's return the
+start-up fires again and the first edge comes within 180 us. A deeper dip, which would stop the
+loop, is not simulated.
+
+The period settles within 1% of its settled value (the time after which every later period of
+the first 20 cycles stays within 1%) after these times, from EN's rise and from the ramp's
+start, over 0 and 70 C and 1.14 and 1.26 V at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - After EN
+     - After power-up
+   * - tt
+     - 198 to 482 us
+     - 353 to 576 us
+   * - ss_cold
+     - 251 to 582 us
+     - 378 to 653 us
+   * - ff_hot
+     - 204 to 316 us
+     - 292 to 391 us
+   * - sf
+     - 181 to 479 us
+     - 309 to 584 us
+   * - fs
+     - 217 to 458 us
+     - 370 to 544 us
+
+Where the settling time equals the first edge (tt, ss_cold, sf and fs at 0 C and 1.14 V), every
+period from the first is within 1%. The loop rises from below, so the early periods run slow,
+not fast.
+
+Standby current at each point (standby bench, nA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0 C, 1.14 V
+     - 0 C, 1.26 V
+     - 70 C, 1.14 V
+     - 70 C, 1.26 V
+   * - tt
+     - 1.23
+     - 1.76
+     - 10.0
+     - 11.4
+   * - ss_cold
+     - 0.32
+     - 0.48
+     - 3.67
+     - 4.17
+   * - ff_hot
+     - 4.52
+     - 6.27
+     - 35.2
+     - 39.4
+   * - sf
+     - 1.04
+     - 1.45
+     - 7.99
+     - 9.04
+   * - fs
+     - 1.91
+     - 2.74
+     - 16.0
+     - 18.1
+
+Standby current grows about tenfold from 0 to 70 C at every corner, as off current does, and
+is largest at ff_hot, 70 C, 1.26 V (39.4 nA against 50 nA). At tt, 27 C, 1.2 V it is 2.78 nA:
+the 5 nA row is met, the plan's target of 1 nA is not.
+
+Supply current by block, enabled, code 16, 30 fF on OUT, tt, 27 C, 1.2 V (current bench, one
+supply source a block, same run): core with IOSC 129.1 nA, ring 121.6 nA, buffer 28.8 nA, in
+all 279.8 nA (supply_enabled, at most release 1's 281 nA plus 10 nA). The plan's target of
+250 nA is not reached. At the trimmed code the specification's supply_current row reads
+275.8 nA, against 270 nA in the sign-off run on commit e929f67 before the enable mode. The
+start-up path, whose limiters' gates are inverted while enabled, draws 2.97 nA of that from VDD
+at tt (design/bias_checks.py).
 
 Trimming at test
 ----------------
@@ -83,12 +263,17 @@ The oscillator:
    * - VDD, VSS
      - supply
      - Always-on rail, 1.14 to 1.26 V
+   * - EN
+     - in
+     - Static CMOS enable from the always-on domain, high on; low turns every branch off and
+       holds OUT low
    * - TRIM4 to TRIM0
      - in
      - Static CMOS trim code, TRIM4 weighs 16; high adds units
    * - OUT
      - out
-     - Full-swing 32.768 kHz clock for the counter input (30 fF)
+     - Full-swing 32.768 kHz clock for the counter input (30 fF); low while disabled or
+       starting
 
 The trim-search logic:
 
@@ -121,9 +306,9 @@ Results
 -------
 
 The figures below come from CI's ``make test`` (``signoff run -j 8`` on signoff/ptk_core.toml and
-signoff/padtick.toml) on commit e929f67, on a clean clone with an empty HOME, on this machine's
+signoff/padtick.toml) on commit eca56b1, on a clean clone with an empty HOME, on this machine's
 8 cores. Both the drawn core and the whole oscillator are SIGNOFF PASS, and every row of the
-specification is met.
+specification is met. The enable mode's own rows are under Enable and start-up.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +320,7 @@ specification is met.
      - From
    * - function_tt: frequency at code 16, tt
      - 31.13 to 34.41 kHz
-     - 33.518 kHz, 2.6% under the upper limit
+     - 33.535 kHz, 2.5% under the upper limit
      - tt
      - extracted
    * - function_corners: output swing
@@ -145,13 +330,13 @@ specification is met.
      - extracted
    * - trim_error: error at the best code, 27 C, 1.2 V
      - at most 2.5%
-     - 1.05%
+     - 1.10%
      - sf
      - extracted
    * - trim_error_mismatch: the same, worst of 30 samples
      - at most 2.5%
-     - 1.191%
-     - tt, sample 19
+     - 1.200%
+     - tt, sample 17
      - extracted
    * - trim_span: reach of codes 0 and 31 beyond 32.768 kHz
      - at least 9%
@@ -160,32 +345,32 @@ specification is met.
      - extracted
    * - trim_step: largest step between adjacent codes
      - at most 5%
-     - 3.87% (3.54 to 3.87% over the corners)
+     - 3.80% (3.59 to 3.80% over the corners)
      - ff_hot
      - model
    * - drift: error over 0 to 70 C and 1.14 to 1.26 V after trim
      - at most 10%
-     - 3.05% (1.35 to 3.05% over the corners)
+     - 3.03% (1.27 to 3.03% over the corners)
      - ss_cold
      - extracted
    * - drift_temp (stretch): error over 0 to 70 C at 1.2 V
      - at most 6%
-     - 2.80%
+     - 2.76%
      - ss_cold
      - extracted
    * - supply_sensitivity (stretch)
      - at most 40 %/V
-     - 12.5 %/V (tt 4.5, ss_cold 10.5, ff_hot 12.4, sf 12.5, fs 3.4)
+     - 12.2 %/V (tt 3.7, ss_cold 10.6, ff_hot 9.0, sf 12.2, fs 4.8)
      - sf
      - extracted
    * - sigma_untrimmed: 1-sigma spread over mean, 30 samples
      - at most 3%
-     - 2.40%
+     - 2.42%
      - tt
      - extracted
    * - supply_current at the trimmed code, 30 fF load
      - at most 500 nA
-     - 270 nA
+     - 276 nA
      - tt
      - extracted
    * - duty cycle
@@ -195,17 +380,17 @@ specification is met.
      - extracted
    * - startup: first full-swing edge after a 100 us ramp
      - at most 1000 us
-     - 95 us
+     - 326 us (202 to 326 us)
      - ss_cold, 0 C, 1.14 V
      - extracted
    * - bias_start: core alone, IOSC within 10% of its live level
      - at most 1000 us
-     - 330 us
+     - 449 us (176 to 449 us)
      - ss_cold, 70 C, 1.14 V
      - extracted
    * - model_agreement: model against the whole oscillator, code 16, 27 C, 1.2 V
      - at most 1.5%
-     - 0.074% (0.030% at tt)
+     - 0.067% (0.016% at tt)
      - ss_cold
      - model and extracted
    * - logic_bench: failed checks of the search around the model's table
@@ -234,9 +419,14 @@ specification is met.
      - 
      - layout
 
-The drawn core alone has no DRC error in the kit's KLayout deck, matches its schematic in LVS and
-starts (core_start) in 248 to 330 us at tt, ss_cold and ff_hot over 0 and 70 C and 1.14 and
-1.26 V.
+The drawn core alone has no DRC error in the kit's KLayout deck, matches its schematic in LVS
+(202 devices, 10 ports) and starts (core_start) in 176 to 449 us at tt, ss_cold and ff_hot over
+0 and 70 C and 1.14 and 1.26 V.
+
+Start-up after a supply ramp now takes 202 to 326 us, against 95 us at worst in release 1. The
+start-up's kick is limited to about the loop current, so the loop rises from below instead of
+overshooting, and RDY holds the ring until the loop has settled; the cost is time, within the
+1000 us limit.
 
 Release 1 missed the supply_sensitivity stretch row at ss_cold, 60.4 %/V against 40 %/V, with 2.3
 to 23.4 %/V at the other corners (sign-off runs on commits c2b16b0 and c929718). Its rail
@@ -247,7 +437,7 @@ process, and the reasons for this choice over a smaller rail share or a held rin
 change took drift from 6.26% to 3.05%, trim_span from 10.84% to 18.41% and the supply current from
 281 nA to 270 nA.
 
-Period jitter is an estimate, not a row: 0.058% rms of the period at mid code (model bench at tt,
+Period jitter is an estimate, not a row: 0.057% rms of the period at mid code (model bench at tt,
 27 C, 1.2 V, in the sign-off run above). It is the white noise of one stage's starving current,
 from .noise at the oscillation frequency, integrated on the timing capacitors over a period.
 ngspice has no periodic noise analysis, so the estimate leaves out the switching stages' own noise
@@ -301,32 +491,45 @@ process with that corner's passives (model, from the grid), both of release 1's 
 Layout and area
 ---------------
 
-The core is drawn by layout/ptk_core.py. Its PMOS units (the pair, the start-up copy, the 28
-base units and the five trim branches) form one array of 9 by 17 units of 2/10, each group
-placed by point symmetry about the centre, with the 1-unit branch at the centre and a ring of
-dummies around it. The NMOS mirror halves sit ABBA about MNB between dummies, the triode stack
-lies in one row and one orientation beside the array, and the start-up device and its capacitor
-stand at the edge. The rail gate's four PMOS diodes lie in one row along the top edge, each in
-a well of its own with its tie beside its source. Substrate ties run between the NMOS rows and
-a tie ring closes the core.
+The core is drawn by layout/ptk_core.py. Its PMOS units (the pair, the start-up's hold and delay
+copies, the 28 base units and the five trim branches) form one array of 9 by 17 units of 2/10,
+each group placed by point symmetry about the centre, with the 1-unit branch at the centre and a
+ring of dummies around it. The NMOS mirror halves sit ABBA about MNB between dummies, the triode
+stack lies in one row and one orientation beside the array, and the hold and delay capacitors
+stand at the edge beside it. The kick's two 0.15/150 limiters run in two rows below the array,
+with the start-up switch and device beside them. The rail gate's four PMOS diodes lie in one row
+along the top edge, each in a well of its own with its tie beside its source. The enable logic
+sits beside the mirror, its NMOS under the top tie and its PMOS in a well of their own, and
+IOSC's series switch and clamp sit beside the trim switches. Substrate ties run between the NMOS
+rows, and a tie ring closes the core. Our own rule script (``make rules``, layout/rules.py) finds
+no LU.b and no wide-metal spacing violation on the GDS of commit eca56b1.
 
 .. image:: ptk_core_layout.png
    :width: 100%
 
-The drawn core measures 15129 um2 (ptk_core.area_um2 of the sign-off run above). The ring and
+The drawn core measures 15471 um2 (ptk_core.area_um2 of the sign-off run above), with 1640 fF of
+extracted wiring capacitance. The enable mode's devices added 342 um2. The ring and
 buffer are not drawn. They hold 810 um2 and 47 um2 of gate, and the ring's seven MIM capacitors
 (80 um2 each) go over its devices, so we estimate them near 3000 um2 and the whole oscillator
-near 18100 um2. That is an estimate, not a measured area.
+near 18500 um2. That is an estimate, not a measured area.
 
 The trim-search logic, routed by the stock flow at 45% core utilisation inside the platform's
-power ring, is 188.4 by 188.4 um (722 cells, 10696 um2 of cells, from the flow's final report
-in the sign-off run above).
+power ring, is 188.4 by 188.4 um with 10696 um2 of cells (the flow's final report in the
+sign-off run above). Its slacks are hold-limited: setup slack is 761 ns at the slow corner and
+762 ns at the fast one.
 
 Open items
 ----------
 
-Every row of the specification is met. signoff/pending, which CI prints, lists what release 2
-has not built yet: the ring and buffer drawn as one cell (ptk_osc) with its row osc_alone_duty,
-the whole macro with its LEF and its row macro_startup, the enable mode with its benches and
-fault, a planted layout fault in ptk_osc, and the trim search on transistors. The model's long
-records above are release 1's and are to be made again on the present core.
+Every row of the specification and every row of our own is met. signoff/pending, which CI
+prints, lists what release 2 has not built yet: the ring and buffer drawn as one cell (ptk_osc)
+with its row osc_alone_duty, the whole macro with its LEF and its row macro_startup, a planted
+layout fault in ptk_osc, and the trim search on transistors. The model's long records above are
+release 1's and are to be made again on the present core. Of the enable mode's targets, the
+first edge within 300 us of EN (255 us at worst) and the 40% shortest pulse (43.9%) are met; the
+1 nA standby current at tt (2.78 nA) and the 250 nA enabled current (279.8 nA) are not.
+
+The enable and restart benches are run by padtick/enable.py, which takes a run that the kit's
+MOS models stop on a time step too small again at a 40 ns and then a 25 ns step ceiling. The dip
+row holds only for a dip that leaves the loop running (0.5 V at ss_cold and ff_hot); a dip deep
+enough to stop the loop is not simulated.

@@ -166,8 +166,8 @@ limit was eased. The rows whose cover is not built yet stand in signoff/pending 
        about 15% of the period). RDY alone does not keep that from OUT.
      - high
      - While RDY is low a PMOS holds OSC high, so the other stages settle to alternate rails
-       and the ring starts with one edge. RDY rises after a delay node, 8 to 19 stage delays
-       after IOSC is back. OUT is gated by a NAND with RDY in the buffer.
+       and the ring starts with one edge. RDY rises after a delay node, 11.5 to 24 stage
+       delays after IOSC is back (enable bench, sign-off run on commit eca56b1). OUT is gated by a NAND with RDY in the buffer.
      - The shortest pulse at OUT over the first 20 cycles after power-up (startup_pulse) and
        after enable (enable_pulse), every corner at 0 and 70 C and 1.14 and 1.26 V. The enable
        bench prints RDY's delay in stage delays.
@@ -192,6 +192,7 @@ limit was eased. The rows whose cover is not built yet stand in signoff/pending 
        X through its own device.
      - The dip bench (dip_restart, dip_ready) at ss_cold and ff_hot, the restart bench at
        tt, ss_cold and ff_hot for EN low 1 us, 30 us and 1 ms, and fault_enable (the EN
-       re-arm device left out), which restart must catch. Simulated at 0.5 V the loop does not
+       re-arm device left out), which restart catches: no edge in 1200 us at ss_cold after a
+       1 us pulse (sign-off run on commit eca56b1). Simulated at 0.5 V the loop does not
        stop: it keeps 4% of its live current at ss_cold and 22% at ff_hot, so the dip bench
        sees no stopped loop.

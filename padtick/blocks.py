@@ -23,14 +23,7 @@ def main(argv=None):
     parser.add_argument("--skip", type=int, default=1)
     parser.add_argument("--cycles", type=int, default=3)
     options = parser.parse_args(argv)
-    try:
-        figures = split(measure.read_transient(options.raw), options.skip, options.cycles)
-    except (measure.RawFileError, measure.MeasureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.report(lambda: split(measure.read_transient(options.raw), options.skip, options.cycles))
 
 
 if __name__ == "__main__":

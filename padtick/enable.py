@@ -252,14 +252,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     if options.raw is None:
         return run_bench(options.bench)
-    try:
-        figures = BENCHES[options.bench](measure.read_transient(options.raw))
-    except (measure.MeasureError, measure.RawFileError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.report(lambda: BENCHES[options.bench](measure.read_transient(options.raw)))
 
 
 if __name__ == "__main__":

@@ -259,6 +259,19 @@ def measure_file(path, **options):
     return measure(read_transient(path), **options)
 
 
+def report(compute, digits=6):
+    """Prints the figures that compute returns as 'name = value' lines and gives 0, or prints
+    its measure error and gives 1: the exit code of a measuring command."""
+    try:
+        figures = compute()
+    except (RawFileError, MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.{digits}g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m padtick.measure",
                                      description="Figures of the oscillator output in an ngspice raw file.")
@@ -272,16 +285,10 @@ def main(argv=None):
     parser.add_argument("--current", default="i(vsup)")
     options = parser.parse_args(argv)
 
-    try:
-        figures = measure_file(options.raw, skip=options.skip, cycles=options.cycles,
-                               fraction=options.fraction, vdd=options.vdd, signal=options.signal,
-                               supply=options.supply, current=options.current)
-    except (RawFileError, MeasureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.8g}")
-    return 0
+    return report(lambda: measure_file(options.raw, skip=options.skip, cycles=options.cycles,
+                                       fraction=options.fraction, vdd=options.vdd,
+                                       signal=options.signal, supply=options.supply,
+                                       current=options.current), digits=8)
 
 
 if __name__ == "__main__":
