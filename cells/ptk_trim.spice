@@ -92,9 +92,10 @@ xmu4_16 D4 PB VDD VDD sg13_lv_pmos w=2u l=10u
 * output switch and clamp
 * While disabled the off trim units and the branch switches leaked 15 nA at ff_hot into a
 * clamped IOSC. With XOUT open their leakage has to pass one more off device, and the macro's
-* standby current there fell from 48 to 36 nA. XOFF holds the ring's diode at VSS, so VBN and
-* VBP leave every stage off. It is two devices in series,
-* because one took 1.8 nA off IOSC at ff_hot while enabled, two take 0.85 nA.
+* standby current there fell from 48 to 36 nA (scratch runs on the schematic; 39.4 nA at ff_hot,
+* 70 C, 1.26 V on the extracted core in the sign-off run on commit eca56b1). XOFF holds the
+* ring's diode at VSS, so VBN and VBP leave every stage off. It is two devices in series,
+* because one took 1.8 nA off IOSC at ff_hot while enabled, two take 0.85 nA (scratch runs).
 xout IOSC EN IT VSS sg13_lv_nmos w=1u l=0.5u
 xoff_1 IOSC ENB off VSS sg13_lv_nmos w=0.3u l=1u
 xoff_2 off ENB VSS VSS sg13_lv_nmos w=0.3u l=1u

@@ -119,6 +119,10 @@ specification's.
      - enable_pulse, at least 25%
      - 43.9 to 49.9%
      - ff_hot, 0 C, 1.26 V
+   * - RDY's rise after IOSC is back within 20 mV, in ring stage delays
+     - enable_ready, at least 6
+     - 11.5 to 24.1
+     - sf, 70 C, 1.14 V
    * - EN falling to OUT below 10% of the rail
      - disable_low, at most 1 period
      - at most 0.00067 periods (about 20 ns)
@@ -423,7 +427,8 @@ The drawn core alone has no DRC error in the kit's KLayout deck, matches its sch
 (202 devices, 10 ports) and starts (core_start) in 176 to 449 us at tt, ss_cold and ff_hot over
 0 and 70 C and 1.14 and 1.26 V.
 
-Start-up after a supply ramp now takes 202 to 326 us, against 95 us at worst in release 1. The
+Start-up after a supply ramp now takes 202 to 326 us, against 95 us at worst in release 1
+(sign-off run on commit e929f67). The
 start-up's kick is limited to about the loop current, so the loop rises from below instead of
 overshooting, and RDY holds the ring until the loop has settled; the cost is time, within the
 1000 us limit.
@@ -527,7 +532,9 @@ with its row osc_alone_duty, the whole macro with its LEF and its row macro_star
 layout fault in ptk_osc, and the trim search on transistors. The model's long records above are
 release 1's and are to be made again on the present core. Of the enable mode's targets, the
 first edge within 300 us of EN (255 us at worst) and the 40% shortest pulse (43.9%) are met; the
-1 nA standby current at tt (2.78 nA) and the 250 nA enabled current (279.8 nA) are not.
+1 nA standby current at tt (2.78 nA) and the 250 nA enabled current (279.8 nA) are not, and
+both stand in signoff/pending as targets of our own. RDY's delay is judged after EN (enable_ready);
+after power-up and after a dip it is not measured.
 
 The enable and restart benches are run by padtick/enable.py, which takes a run that the kit's
 MOS models stop on a time step too small again at a 40 ns and then a 25 ns step ceiling. The dip

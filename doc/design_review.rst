@@ -169,8 +169,9 @@ limit was eased. The rows whose cover is not built yet stand in signoff/pending 
        and the ring starts with one edge. RDY rises after a delay node, 11.5 to 24 stage
        delays after IOSC is back (enable bench, sign-off run on commit eca56b1). OUT is gated by a NAND with RDY in the buffer.
      - The shortest pulse at OUT over the first 20 cycles after power-up (startup_pulse) and
-       after enable (enable_pulse), every corner at 0 and 70 C and 1.14 and 1.26 V. The enable
-       bench prints RDY's delay in stage delays.
+       after enable (enable_pulse), every corner at 0 and 70 C and 1.14 and 1.26 V, and RDY's
+       delay after IOSC is back, at least six stage delays after EN (enable_ready, same points).
+       After power-up and after a dip that delay is not measured.
    * - R4
      - A transistor co-simulation of the whole 396-cycle trim search (12.1 ms) costs about 27
        minutes of one thread, and with long EN pulses at five corners CI outgrows its time.

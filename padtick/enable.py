@@ -20,7 +20,8 @@ RETURN_BAND = 0.02
 # IOSC this far below its live level is about two decades of current, so the loop counts as stopped
 STOP_DROP = 0.15
 
-# The restart and dip decks run on this long after the return when no edge comes
+# The restart and dip decks run on this long after the return when no edge comes. It is longer
+# than the 1000 us of the restart and dip_restart rows, so a span given in place of an edge fails them.
 SILENT_SPAN = 1.2e-3
 
 # Step ceilings tried in turn. The kit's MOS models stop a run now and then on a time step too

@@ -70,6 +70,7 @@ and 1.14 and 1.26 V unless named:
 | standby_corners: the same at every corner | at most 50 nA | 0.32 to 39.4 nA | ff_hot, 70 C, 1.26 V |
 | enable_start: EN rising to the first full-swing edge | at most 1000 us | 135 to 255 us | ss_cold, 70 C, 1.14 V |
 | enable_pulse: shortest pulse over the first 20 cycles after EN, share of the period | at least 25% | 43.9 to 49.9% | ff_hot, 0 C, 1.26 V |
+| enable_ready: RDY's rise after IOSC is back, in ring stage delays | at least 6 | 11.5 to 24.1 | sf, 70 C, 1.14 V |
 | disable_low: EN falling to OUT low | at most 1 period | 0.00067 periods | fs, 70 C, 1.14 V |
 | disable_edges: rising edges after EN falls | 0 | 0 |  |
 | startup_pulse: shortest pulse over the first 20 cycles after power-up | at least 25% | 46.4 to 49.9% | ff_hot, 0 C, 1.26 V |
@@ -101,12 +102,13 @@ logic_bench, and fault_enable (EN's re-arm of the start-up's hold node left out)
 with no edge in 1200 us at ss_cold after a 1 us pulse. Our own script (`make rules`,
 layout/rules.py) finds no LU.b and no wide-metal spacing violation on the GDS of commit eca56b1.
 
-Start-up after a supply ramp takes 202 to 326 us, against 95 us in release 1: the kick is
+Start-up after a supply ramp takes 202 to 326 us, against 95 us in release 1 (sign-off run on
+commit e929f67): the kick is
 limited to about the loop current so that the loop rises from below, and RDY holds the ring
 until it has. The Padtick datasheet, in its section Enable and start-up, gives the sequence,
 the settling time at every corner and the standby current at every point. Of the enable mode's
 targets, the 300 us first edge and the 40% shortest pulse are met; 1 nA in standby at tt
-(2.78 nA) and 250 nA enabled (279.8 nA) are not.
+(2.78 nA) and 250 nA enabled (279.8 nA) are not; both stand in signoff/pending.
 
 The period jitter is an estimate from .noise, not a row: 0.057% rms of the period at mid code
 (model bench at tt in the CI run above). The Padtick datasheet, in its section The model, gives
