@@ -31,7 +31,7 @@ pytest: $(READY) gds
 # the drawn core alone, then the whole oscillator on the extracted core; both run whatever the
 # first one says
 signoff: $(READY) gds
-	@status=0; for config in signoff/ptk_core.toml signoff/padtick.toml; do \
+	@status=0; for config in signoff/ptk_core.toml signoff/ptk_osc.toml signoff/padtick_macro.toml signoff/padtick.toml; do \
 		signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 pending:
@@ -50,11 +50,12 @@ tables: $(READY)
 crossings: $(READY)
 	$(PYTHON) design/crossings.py
 
-# the drawn core: the kit's PCells under KLayout's Python, then the assembly
+# the drawn leaves: the kit's PCells under KLayout's Python, then each leaf's assembly; the macro
+# from the two leaves
 KLAYOUT_TECH := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-gds: build/gds/ptk_core.gds
+gds: build/gds/ptk_core.gds build/gds/ptk_osc.gds build/gds/padtick.gds
 
 # The kit's PCell library writes and deletes its preprocessed modules in TMPDIR under fixed
 # names, so two builds at once race unless each keeps its own.
@@ -65,13 +66,27 @@ build/layout/devices.gds: layout/ptk_core.py
 build/gds/ptk_core.gds: build/layout/devices.gds layout/ptk_core.py | $(READY)
 	@$(PYTHON) layout/ptk_core.py assemble $< $@
 
-# the layout picture in doc/
-layout-png: build/gds/ptk_core.gds
-	@KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT_PYTHON) layout/ptk_core.py picture $< doc/ptk_core_layout.png
+build/layout/osc_devices.gds: layout/ptk_osc.py
+	@mkdir -p $(@D)/osc_tmp
+	@TMPDIR=$(abspath $(@D))/osc_tmp KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT_PYTHON) layout/ptk_osc.py devices $@
 
-# LU.b and the wide-line metal spacing, measured on the drawn core
-rules: build/gds/ptk_core.gds | $(READY)
+build/gds/ptk_osc.gds: build/layout/osc_devices.gds layout/ptk_osc.py layout/ptk_core.py | $(READY)
+	@$(PYTHON) layout/ptk_osc.py assemble $< $@
+
+build/gds/padtick.gds: build/gds/ptk_core.gds build/gds/ptk_osc.gds layout/padtick.py | $(READY)
+	@mkdir -p build/lef
+	@$(PYTHON) layout/padtick.py assemble build/gds/ptk_core.gds build/gds/ptk_osc.gds $@ build/lef/padtick.lef
+
+# the layout pictures in doc/
+layout-png: build/gds/ptk_core.gds build/gds/padtick.gds
+	@KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT_PYTHON) layout/ptk_core.py picture build/gds/ptk_core.gds doc/ptk_core_layout.png
+	@KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT_PYTHON) layout/ptk_core.py picture build/gds/padtick.gds doc/padtick_layout.png
+
+# LU.b and the wide-line metal spacing, measured on the drawn leaves and the macro
+rules: gds | $(READY)
 	$(PYTHON) layout/rules.py build/gds/ptk_core.gds ptk_core
+	$(PYTHON) layout/rules.py build/gds/ptk_osc.gds ptk_osc
+	$(PYTHON) layout/rules.py build/gds/padtick.gds padtick
 
 clean:
 	rm -rf build spec
@@ -81,7 +96,7 @@ clean:
 MODEL_NETLIST := build/model/cells.spice
 MODEL_CELLS := $(wildcard cells/*.spice)
 
-# the extracted core with the schematic ring and buffer, as signoff hands them to the model bench
+# the extracted core and oscillator, as signoff hands them to the model bench
 $(MODEL_NETLIST): build/gds/ptk_core.gds $(MODEL_CELLS) | $(READY)
 	signoff sim signoff/padtick.toml model --corner tt --samples 0
 	@mkdir -p $(@D)

@@ -22,13 +22,13 @@ xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out padtick
 cload out 0 30f
 
 * The run starts from the live operating point, as the osc bench does.
-.nodeset v(xdut.xcore.pb)={vdd - 0.3} v(xdut.iosc)=0.2 v(xdut.vbn)=0.2 v(xdut.vbp)={vdd - 0.45}
+.nodeset v(xdut.xcore.pb)={vdd - 0.3} v(xdut.iosc)=0.2 v(xdut.xosc.vbp)={vdd - 0.45}
 * The start-up's hold and delay nodes inside the core are left to the operating point: the
 * loop current alone holds both at the rail (every corner at 0 and 70 C and 1.14 and 1.26 V,
 * schematic and extracted), and a plain deck can't name them on both netlists, because the
 * extracted core under xdut.xcore keeps them as xbias_x and xbias_d.
-.ic v(xdut.osc)=0 v(xdut.xring.n1)={vdd} v(xdut.xring.n2)=0 v(xdut.xring.n3)={vdd}
-+ v(xdut.xring.n4)=0 v(xdut.xring.n5)={vdd} v(xdut.xring.n6)=0
+.ic v(xdut.xosc.osc)=0 v(xdut.xosc.n1)={vdd} v(xdut.xosc.n2)=0 v(xdut.xosc.n3)={vdd}
++ v(xdut.xosc.n4)=0 v(xdut.xosc.n5)={vdd} v(xdut.xosc.n6)=0
 
 .option method=gear reltol=1e-4
 

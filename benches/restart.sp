@@ -27,10 +27,10 @@ cload out 0 30f
 
 * The run starts from the live operating point, as the osc bench does, with the start-up's
 * hold and delay nodes set high.
-.nodeset v(xdut.xcore.pb)={vdd - 0.3} v(xdut.iosc)=0.2 v(xdut.vbn)=0.2 v(xdut.vbp)={vdd - 0.45}
+.nodeset v(xdut.xcore.pb)={vdd - 0.3} v(xdut.iosc)=0.2 v(xdut.xosc.vbp)={vdd - 0.45}
 + v(xdut.xcore.xbias.x)={vdd} v(xdut.xcore.xbias.d)={vdd}
-.ic v(xdut.osc)=0 v(xdut.xring.n1)={vdd} v(xdut.xring.n2)=0 v(xdut.xring.n3)={vdd}
-+ v(xdut.xring.n4)=0 v(xdut.xring.n5)={vdd} v(xdut.xring.n6)=0
+.ic v(xdut.xosc.osc)=0 v(xdut.xosc.n1)={vdd} v(xdut.xosc.n2)=0 v(xdut.xosc.n3)={vdd}
++ v(xdut.xosc.n4)=0 v(xdut.xosc.n5)={vdd} v(xdut.xosc.n6)=0
 
 * With EN low every current is near picoamps, and at the default abstol of 1 pA that stretch
 * crawls.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Delay tables of the starved ring stage and frequency tables of ptk_ring with ptk_buf."""
+"""Delay tables of the starved ring stage and frequency tables of ptk_osc."""
 
 import argparse
 import re
@@ -36,7 +36,7 @@ PARALLEL = 2
 
 def stage_capacitance():
     """MIM of one ring stage, read from the cell."""
-    text = (ROOT / "cells/ptk_ring.spice").read_text()
+    text = (ROOT / "cells/ptk_ring_stage.spice").read_text()
     found = re.search(r"^xc OUT VSS cap_cmim w=([0-9.]+)u l=([0-9.]+)u", text, re.M)
     return 1.5e-15 * float(found[1]) * float(found[2])
 
@@ -85,34 +85,41 @@ def simulate(deck, name, keys):
     return found if all(key in found for key in keys) else None
 
 
-# ring with buffer, IOSC from an ideal bench source
+# ptk_osc, IOSC from an ideal bench source
+REFERENCE = ["xpd0a"]
+BUFFER = ["xbuf.xps", "xbuf.xpr", "xbuf.xpg", "xbuf.xpo"]
+
+
+def probe(device):
+    return f"@n.xosc.{device}.nsg13_lv_pmos[ids]"
+
+
 def ring_deck(current, process, temp, vdd, seed, stop, passive=None):
     cycles = 6
     passive = passive or PASSIVES[process]
     lines = [f"ring and buffer {current * 1e9:.0f} nA {process} {temp} C {vdd} V",
              spice.header(process, temp, vdd, passive, passive, seed=seed) + OPTIONS,
-             cells("ptk_ring", "ptk_buf"),
-             f"vring vddr 0 pwl(0 0 10u {vdd})",
-             f"vbuf vddb 0 pwl(0 0 10u {vdd})",
+             cells("ptk_osc"),
+             f"vosc vddo 0 pwl(0 0 10u {vdd})",
              f"vref vddi 0 pwl(0 0 10u {vdd})",
              f"iosc vddi iosc {current}",
-             "* RDY high from the reference supply, so its gate current is in neither split",
+             "* RDY high from the reference supply, so its gate current is not in the oscillator's",
              "rrdy vddi rdy 1k",
-             "xring vddr 0 iosc rdy osc vbn vbp ptk_ring",
-             "xbuf vddb 0 osc vbn vbp rdy out ptk_buf",
+             "xosc vddo 0 iosc rdy out ptk_osc",
              f"cload out 0 {LOAD}",
              ".control",
-             "save v(out) i(vring) i(vbuf) @n.xring.xpd0a.nsg13_lv_pmos[ids] "
-             "@n.xring.xpd1a.nsg13_lv_pmos[ids] @n.xring.xpd2a.nsg13_lv_pmos[ids]",
+             f"save v(out) i(vosc) {' '.join(probe(name) for name in REFERENCE + BUFFER)}",
              f"tran 0.2u {stop} 0 1u",
              *edge_measures("out", vdd, 3, cycles),
-             "meas tran iring avg i(vring) from=$&start to=$&stop",
-             "meas tran ibuf avg i(vbuf) from=$&start to=$&stop",
-             "meas tran ireference avg @n.xring.xpd0a.nsg13_lv_pmos[ids] from=$&start to=$&stop",
+             "* the buffer's share from its PMOS sources, as ring and buffer share one supply",
+             f"let buffer = {' + '.join(f'abs({probe(name)})' for name in BUFFER)}",
+             "meas tran iosc avg i(vosc) from=$&start to=$&stop",
+             "meas tran ibuf avg buffer from=$&start to=$&stop",
+             f"meas tran ireference avg {probe(REFERENCE[0])} from=$&start to=$&stop",
              "meas tran vmax max v(out) from=$&start to=$&stop",
              "meas tran vmin min v(out) from=$&start to=$&stop",
-             "let ring_na = -1e9 * iring",
-             "let buf_na = -1e9 * ibuf",
+             "let buf_na = 1e9 * ibuf",
+             "let ring_na = -1e9 * iosc - buf_na",
              "let reference_na = 3e9 * abs(ireference)",
              "let high = vmax",
              "let low = vmin",
@@ -145,13 +152,12 @@ def start_deck(process, temp, vdd):
     passive = PASSIVES[process]
     lines = [f"ring start {process} {temp} C {vdd} V",
              spice.header(process, temp, vdd, passive, passive) + OPTIONS,
-             cells("ptk_ring", "ptk_buf"),
+             cells("ptk_osc"),
              f"vdd vdd 0 pwl(0 0 100u {vdd})",
              "iosc vdd iosc pwl(0 0 150u 0 350u 60n)",
              "* RDY tied to the rail, so the hold is off and the start is the ring's own",
              "rrdy vdd rdy 1k",
-             "xring vdd 0 iosc rdy osc vbn vbp ptk_ring",
-             "xbuf vdd 0 osc vbn vbp rdy out ptk_buf",
+             "xosc vdd 0 iosc rdy out ptk_osc",
              f"cload out 0 {LOAD}",
              ".control", "save v(out)", "tran 0.5u 700u 0 1u",
              f"meas tran first when v(out)={0.9 * vdd} rise=1 td=100u",
@@ -171,7 +177,7 @@ def stage_deck(current, temp, vdd, stage):
     half = 60e-6
     lines = [f"starved stage {current * 1e9:.0f} nA {temp} C {vdd} V",
              corner("tt", temp, vdd) + OPTIONS,
-             cells("ptk_ring"),
+             cells("ptk_ring_stage"),
              f"vdd vdd 0 {vdd}",
              f"in vdd vbn {current}",
              "xnd vbn vbn 0 0 sg13_lv_nmos w=2u l=10u",
@@ -213,7 +219,7 @@ def stage_point(current, temp, vdd):
 def candidate_deck(stages, ratio, temp, vdd, current=60e-9):
     lines = [f"candidate ring N {stages} ratio {ratio} {temp} C {vdd} V",
              corner("tt", temp, vdd) + OPTIONS,
-             cells("ptk_ring"),
+             cells("ptk_ring_stage"),
              f"vdd vdd 0 pwl(0 0 10u {vdd})",
              f"vref vddi 0 pwl(0 0 10u {vdd})",
              f"in vddi vbn {current}",
@@ -283,7 +289,7 @@ def plot(points, processes):
         axes.grid(alpha=0.3)
         axes.legend(fontsize=8)
     left.set_ylabel("frequency at OUT (kHz)")
-    figure.suptitle("ptk_ring with ptk_buf at IOSC = 60 nA, 30 fF on OUT", fontsize=10)
+    figure.suptitle("ptk_osc at IOSC = 60 nA, 30 fF on OUT", fontsize=10)
     figure.tight_layout()
     figure.savefig(PLOT, dpi=100)
 
@@ -299,7 +305,7 @@ def main():
         print(ring_point())
         return
     processes = args.processes.split(",")
-    out = ["# Generated by design/delay.py from ngspice runs of cells/ptk_ring.spice and cells/ptk_buf.spice.", ""]
+    out = ["# Generated by design/delay.py from ngspice runs of cells/ptk_osc.spice and the cells it includes.", ""]
 
     # candidates: N and starving ratio
     jobs = [(n, r) for n in (5, 7, 9) for r in (1, 2, 3)] + [(7, 2.5), (7, 4)]
@@ -327,8 +333,9 @@ def main():
     jobs = [(i, "tt", t, v) for i in CURRENTS for t in TEMPS for v in SUPPLIES]
     jobs += [(60e-9, p, t, v) for p in processes if p != "tt" for t in TEMPS for v in SUPPLIES]
     points = parallel(ring_point, jobs)
-    out += ["", "ptk_ring with ptk_buf, IOSC from a bench source, 30 fF on OUT",
-            "(ring_nA is the ring's VDD current without IOSC, reference_nA its PMOS diode branch, run_s the",
+    out += ["", "ptk_osc, IOSC from a bench source, 30 fF on OUT",
+            "(ring_nA is the oscillator's VDD current without IOSC and the buffer, buffer_nA the buffer's PMOS sources,",
+            "reference_nA the ring's PMOS diode branch, run_s the",
             "wall time of one transient, step_us the step ceiling a run fell back to, 0 when none)",
             "corner  I_nA  T_C  VDD   f_kHz   duty_pct  swing_pct  ring_nA  reference_nA  buffer_nA  run_s  step_us"]
     for p in points:

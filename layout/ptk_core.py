@@ -621,7 +621,7 @@ def assemble(devices_path, path):
 
 # picture colours, bottom layer first
 PICTURE = [(NWELL, 0xd8e8d0), (ACTIV, 0x3a9a3a), (POLY, 0xc83232), (M1, 0x3264c8), (M2, 0xc89632),
-           (M3, 0x9632c8), (M5, 0x808080), (TM1, 0x404040)]
+           (M3, 0x9632c8), (M4, 0x32a0a0), (M5, 0x808080), (TM1, 0x404040)]
 
 
 def picture(gds, png):

@@ -5,7 +5,7 @@ import sys
 
 from padtick import measure
 
-BLOCKS = {"core": "i(vcore)", "ring": "i(vring)", "buffer": "i(vbuf)"}
+BLOCKS = {"core": "i(vcore)", "osc": "i(vosc)"}
 
 
 def split(vectors, skip=1, cycles=3):

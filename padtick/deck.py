@@ -58,7 +58,7 @@ def top_cell(path=TOP):
                    if not re.match(r"\s*\.(include|inc|lib)\b", line, re.I))
 
 
-def leaf_netlist(path, leaves=("ptk_core", "ptk_ring", "ptk_buf")):
+def leaf_netlist(path, leaves=("ptk_core", "ptk_osc")):
     """The leaf cells with their includes written out in one file, as signoff hands them over.
 
     The text is copied rather than included, so that every run of a search sees the same cells
@@ -131,10 +131,10 @@ cload out 0 30f
 
 * bias near its live level with the kick off and RDY high, ring started from alternate rails with
 * one edge, as in the osc bench
-.nodeset v(xdut.xcore.pb)={{vdd - 0.3}} v(xdut.iosc)=0.2 v(xdut.vbn)=0.2 v(xdut.vbp)={{vdd - 0.45}}
+.nodeset v(xdut.xcore.pb)={{vdd - 0.3}} v(xdut.iosc)=0.2 v(xdut.xosc.vbp)={{vdd - 0.45}}
 + v(xdut.xcore.xbias.x)={{vdd}} v(xdut.xcore.xbias.d)={{vdd}}
-.ic v(xdut.osc)=0 v(xdut.xring.n1)={{vdd}} v(xdut.xring.n2)=0 v(xdut.xring.n3)={{vdd}}
-+ v(xdut.xring.n4)=0 v(xdut.xring.n5)={{vdd}} v(xdut.xring.n6)=0
+.ic v(xdut.xosc.osc)=0 v(xdut.xosc.n1)={{vdd}} v(xdut.xosc.n2)=0 v(xdut.xosc.n3)={{vdd}}
++ v(xdut.xosc.n4)=0 v(xdut.xosc.n5)={{vdd}} v(xdut.xosc.n6)=0
 
 .option method=gear reltol=1e-4
 

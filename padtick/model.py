@@ -153,24 +153,13 @@ vsense iosc diode 0
 """, netlist)
 
 
-def ring_cell(top=None):
-    """Ring and buffer with the top cell's wire loads, as a subcircuit of the bench's own. RDY is
-    a port, so that the bench holds ring and buffer enabled."""
-    lines = [line for line in (top if top is not None else deck.top_cell()).splitlines()
-             if re.match(r"\s*(xring|xbuf|xw_)", line, re.I)]
-    for name in ("xring", "xbuf"):
-        if not any(line.strip().lower().startswith(name + " ") for line in lines):
-            raise ModelError(f"the top cell has no {name} line")
-    return ".subckt ptk_ringbuf VDD VSS IOSC RDY OUT\n" + "\n".join(lines) + "\n.ends ptk_ringbuf\n"
-
-
 def ring_deck(header, netlist, current, stop, step):
-    """Ring and buffer fed a fixed starving current, 30 fF on OUT, started as the osc bench does."""
-    return f"""* ptk_ring with ptk_buf at IOSC = {current * 1e9:.3f} nA
+    """ptk_osc fed a fixed starving current, 30 fF on OUT, started as the osc bench does."""
+    return f"""* ptk_osc at IOSC = {current * 1e9:.3f} nA
 
 .include {header}
 .include {netlist}
-{ring_cell()}
+
 vsup vsrc 0 dc {{vdd}}
 rsup vsrc vdd 10
 
@@ -180,12 +169,12 @@ iosc vdd iosc {current:.6g}
 * RDY from the rail, as the core drives it once the bias is live
 rrdy vdd rdy 1k
 
-xdut vdd 0 iosc rdy out ptk_ringbuf
+xdut vdd 0 iosc rdy out ptk_osc
 cload out 0 30f
 
-.nodeset v(iosc)=0.2 v(xdut.vbn)=0.2 v(xdut.vbp)={{vdd - 0.45}}
-.ic v(xdut.osc)=0 v(xdut.xring.n1)={{vdd}} v(xdut.xring.n2)=0 v(xdut.xring.n3)={{vdd}}
-+ v(xdut.xring.n4)=0 v(xdut.xring.n5)={{vdd}} v(xdut.xring.n6)=0
+.nodeset v(iosc)=0.2 v(xdut.vbp)={{vdd - 0.45}}
+.ic v(xdut.osc)=0 v(xdut.n1)={{vdd}} v(xdut.n2)=0 v(xdut.n3)={{vdd}}
++ v(xdut.n4)=0 v(xdut.n5)={{vdd}} v(xdut.n6)=0
 
 .option method=gear reltol=1e-4
 

@@ -45,9 +45,10 @@ def netlist_source(path=NETLIST):
     if not path.is_file():
         raise SystemExit(f"{path}: missing, make {path.relative_to(ROOT)} hands it over from signoff")
     text = path.read_text()
-    core = "extracted ptk_core" if "extracted by Magic" in text else "schematic ptk_core"
+    cells = [("extracted " if f"* {cell}, extracted by Magic" in text else "schematic ") + cell
+             for cell in ("ptk_core", "ptk_osc")]
     digest = hashlib.sha1(text.encode()).hexdigest()[:10]
-    return f"{core} with schematic ptk_ring and ptk_buf ({path.relative_to(ROOT)}, sha1 {digest})"
+    return f"{cells[0]} with {cells[1]} ({path.relative_to(ROOT)}, sha1 {digest})"
 
 
 def first_line(target, what):
@@ -103,7 +104,7 @@ def grid():
     jobs = [(process, temp, vdd) for process in PROCESSES for temp in TEMPS for vdd in SUPPLIES]
     results = parallel(grid_point, jobs)
     lines = [first_line("make model-grid", "ngspice block runs: ptk_core at every code into the "
-                        "ring's NMOS diode, ptk_ring with ptk_buf at three bench currents, on the "
+                        "ring's NMOS diode, ptk_osc at three bench currents, on the "
                         + netlist_source()),
              "# Model frequencies, every process at 0, 27 and 70 C and 1.14, 1.2 and 1.26 V; passives "
              "as the sign-off corner of each process.",
@@ -176,7 +177,7 @@ def mismatch():
     sigma_ring = 100 * factors.std(ddof=1) / factors.mean()
     slope = nominal.slope()
     lines = [first_line("make model-mismatch", f"ngspice block runs with mismatch, seeds 1 to {SAMPLES}: "
-                        "ptk_core at every code into the ring's NMOS diode, ptk_ring with ptk_buf at the "
+                        "ptk_core at every code into the ring's NMOS diode, ptk_osc at the "
                         "nominal code-16 current, on the " + netlist_source()),
              "# tt, 27 C, 1.2 V, typical passives. A sample's frequency is the nominal F_ring at its own "
              "I_osc, scaled by its ring's own frequency at the fixed current over the nominal one.",

@@ -182,10 +182,9 @@ def test_core_deck_sets_each_code_on_the_pins():
     assert text.count("sg13_lv_nmos w=2u l=10u") == 9
 
 
-def test_ring_deck_carries_the_top_cells_wire_loads():
+def test_ring_deck_feeds_the_oscillator_alone():
     text = model.ring_deck("header.spice", "cells.spice", 60e-9, 200e-6, 100e-9)
     assert "iosc vdd iosc 6e-08" in text
-    assert "cparasitic c=6f" in text and "ptk_ring" in text and "ptk_buf" in text
     assert "xcore" not in text
 
 
@@ -220,19 +219,8 @@ def test_core_decks_enable_the_core(build):
 
 def test_ring_deck_holds_ring_and_buffer_enabled():
     text = model.ring_deck("header.spice", "cells.spice", 60e-9, 200e-6, 100e-9)
-    assert ".subckt ptk_ringbuf VDD VSS IOSC RDY OUT" in text.splitlines()
-    assert instance(text, "xdut") == ["xdut", "vdd", "0", "iosc", "rdy", "out", "ptk_ringbuf"]
+    assert instance(text, "xdut") == ["xdut", "vdd", "0", "iosc", "rdy", "out", "ptk_osc"]
+    named = dict(zip(ports("cells/ptk_osc.spice", "ptk_osc"), instance(text, "xdut")[1:-1]))
+    assert named["RDY"] == "rdy" and named["IOSC"] == "iosc"
     assert "rrdy vdd rdy 1k" in text.splitlines()
     assert text.count(".nodeset v(iosc)=0.2 ") == 1
-    ring = instance(text, "xring")
-    buffer = instance(text, "xbuf")
-    assert dict(zip(ports("cells/ptk_ring.spice", "ptk_ring"), ring[1:-1]))["RDY"] == "RDY"
-    assert dict(zip(ports("cells/ptk_buf.spice", "ptk_buf"), buffer[1:-1]))["RDY"] == "RDY"
-    assert len(ring) - 2 == len(ports("cells/ptk_ring.spice", "ptk_ring"))
-    assert len(buffer) - 2 == len(ports("cells/ptk_buf.spice", "ptk_buf"))
-
-
-def test_ring_cell_without_the_ring_fails():
-    top = ".subckt padtick VDD VSS EN OUT\nxbuf VDD VSS OSC VBN VBP RDY OUT ptk_buf\n.ends padtick\n"
-    with pytest.raises(model.ModelError):
-        model.ring_cell(top)

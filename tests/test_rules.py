@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "rules.py"
-CORE_GDS = ROOT / "build" / "gds" / "ptk_core.gds"
+GDS = ROOT / "build" / "gds"
 
 
 def load(path):
@@ -195,11 +195,12 @@ def test_command(cases, name, code):
     assert done.returncode == code
 
 
-# the drawn core
+# the drawn leaves and the macro
 
-def test_core_meets_both_rules():
-    assert CORE_GDS.is_file(), f"no {CORE_GDS.relative_to(ROOT)}, run make gds"
-    done = subprocess.run([sys.executable, SCRIPT, CORE_GDS, "ptk_core"],
-                          capture_output=True, text=True)
+@pytest.mark.parametrize("cell", ["ptk_core", "ptk_osc", "padtick"])
+def test_drawn_cell_meets_both_rules(cell):
+    path = GDS / f"{cell}.gds"
+    assert path.is_file(), f"no {path.relative_to(ROOT)}, run make gds"
+    done = subprocess.run([sys.executable, SCRIPT, path, cell], capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     assert done.stdout.splitlines()[-1] == "violations: LU.b 0, wide-metal spacing 0"

@@ -161,7 +161,7 @@ def test_deck_text():
     assert text.rstrip().endswith(".end")
     for line in ["rtrim4 vdd trim4 1k", "rtrim3 0 trim3 1k", "rtrim2 vdd trim2 1k",
                  "rtrim1 vdd trim1 1k", "rtrim0 0 trim0 1k", "cload out 0 30f",
-                 "vsup vsrc 0 dc {vdd}", "rsup vsrc vdd 10", ".ic v(xdut.osc)=0 v(xdut.xring.n1)={vdd} v(xdut.xring.n2)=0 v(xdut.xring.n3)={vdd}",
+                 "vsup vsrc 0 dc {vdd}", "rsup vsrc vdd 10", ".ic v(xdut.xosc.osc)=0 v(xdut.xosc.n1)={vdd} v(xdut.xosc.n2)=0 v(xdut.xosc.n3)={vdd}",
                  "ren vdd en 1k", "xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 out padtick",
                  "+ v(xdut.xcore.xbias.x)={vdd} v(xdut.xcore.xbias.d)={vdd}",
                  ".option method=gear reltol=1e-4", "set num_threads=1",
