@@ -22,8 +22,10 @@ xns nd VBN VSS VSS sg13_lv_nmos w=2u l=10u
 xpw OUT IN pu VDD sg13_lv_pmos w=1u l=0.5u
 xnw OUT IN nd VSS sg13_lv_nmos w=1u l=1u
 
-* timing capacitor, 120 fF, top plate on the stage output
-* Sized so that code 16 runs about 3.3% above 32.768 kHz at tt, which leaves code 31 room to
-* reach 9% above it at ss with wcs MIM and keeps code 16 inside function_tt.
+* timing capacitor, about 113 fF, top plate on the stage output
+* Sized so that code 16 runs about 2.4% above 32.768 kHz at tt, which leaves code 31 room to
+* reach 9% above it at ss with wcs MIM and keeps code 16 inside function_tt. The drawn ring adds
+* about 8.5 fF of wiring a node, so the side came down from 8.92 um (120 fF, sized on the
+* schematic) to 8.665 um, which puts the extracted ring at the schematic's frequency.
 xc OUT VSS cap_cmim w=8.665u l=8.665u
 .ends ptk_ring_stage

@@ -13,8 +13,9 @@ clock.
 Every figure under Results comes from the sign-off run named there. Each row says where its
 figure comes from:
 
-* extracted: the drawn core extracted by Magic (capacitance only), with the ring and buffer as
-  schematic netlists with the kit's estimated wire loads;
+* extracted: the two drawn leaves, the core and the oscillator (ring and buffer), each
+  extracted by Magic (capacitance only) and joined as the top cell joins them. The macro's own
+  joining wires are in the whole macro's extraction, on which macro_startup is judged;
 * model: padtick/model.py, whose parameters come from block simulations of those same netlists
   at the row's corner;
 * RTL: rtl/ptk_trim_search.sv in Icarus Verilog;
@@ -53,10 +54,10 @@ gives 28/44 of that and code 31 gives 59/44.
 
 The ring has seven stages. Each stage's pull-down is starved at IOSC and its pull-up at IOSC/2,
 from reference diodes built as 3 by 3 arrays of stage-size units, and each stage output carries a
-120 fF MIM capacitor. The buffer's first stage is starved 2 to 1 with a long deciding NMOS, so it
-switches cleanly near the ring's own threshold, and a restoring stage and a driver follow. The
-restoring stage is a NAND with RDY from the core, so OUT is low while RDY is low, and one PMOS
-holds OSC high while RDY is low.
+MIM capacitor of about 113 fF and 7.6 to 8.2 fF of its own wiring. The buffer's first stage is
+starved 2 to 1 with a long deciding NMOS, so it switches cleanly near the ring's own threshold,
+and a restoring stage and a driver follow. The restoring stage is a NAND with RDY from the core,
+so OUT is low while RDY is low, and one PMOS holds OSC high while RDY is low.
 
 Enable and start-up
 -------------------
@@ -73,7 +74,7 @@ When EN rises, the start-up device drives current into the mirror's diode node N
 than overshooting. X is pulled up by eight PB copies through a PMOS whose gate is the derived
 segment's gate GB. GB stays at VDD until the mirror carries current, so X cannot release the
 kick while PB still trails a supply ramp. Once X is high, a delay node charged by four PB copies
-into a 216 fF MIM capacitor releases RDY, 11.5 to 24.1 ring stage delays after IOSC is back
+into a 216 fF MIM capacitor releases RDY, 11.4 to 23.9 ring stage delays after IOSC is back
 within 20 mV of its settled level (enable bench, every corner at 0 and 70 C and 1.14 and
 1.26 V). While RDY was low the ring's stages settled to alternate rails with OSC held high, so
 the ring starts with one edge, and OUT's first rising edge comes on the first ring edge.
@@ -87,14 +88,13 @@ below its sense threshold, so RDY falls and the kick fires again.
    :width: 80%
 
 EN, RDY and OUT in one run of the enable bench at tt, 27 C, 1.2 V, code 16, on the extracted
-core (``make enable-plot`` on commit eca56b1): EN rises at 60 us and the first full-swing edge at
-OUT follows 185 us later. EN falls after twenty cycles, near 880 us, and takes RDY and OUT low
-at once.
+core and oscillator (``make enable-plot`` on the cells and layout of commit 02bd55d): EN rises
+at 60 us and the first full-swing edge at OUT follows 185 us later. EN falls after twenty
+cycles, near 880 us, and takes RDY and OUT low at once.
 
 The timing below is from the sign-off run named under Results, at every corner at 0 and 70 C and
-1.14 and 1.26 V unless a row says otherwise, on the extracted core with the ring and buffer as
-schematic netlists. The rows are the project's own (signoff/padtick.toml), judged with the
-specification's.
+1.14 and 1.26 V unless a row says otherwise, on the extracted core and oscillator. The rows are
+the project's own (signoff/padtick.toml), judged with the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -105,11 +105,11 @@ specification's.
      - Worst at
    * - Standby current, EN low, tt, 27 C, 1.2 V
      - standby_tt, at most 5 nA
-     - 2.78 nA
+     - 2.77 nA
      - tt
    * - Standby current, EN low, every corner
      - standby_corners, at most 50 nA
-     - 0.32 to 39.4 nA
+     - 0.32 to 39.3 nA
      - ff_hot, 70 C, 1.26 V
    * - EN rising to the first full-swing edge, settled rail
      - enable_start, at most 1000 us
@@ -117,11 +117,11 @@ specification's.
      - ss_cold, 70 C, 1.14 V
    * - Shortest high or low pulse over the first 20 cycles after EN, share of the settled period
      - enable_pulse, at least 25%
-     - 43.9 to 49.9%
+     - 44.1 to 49.9%
      - ff_hot, 0 C, 1.26 V
    * - RDY's rise after IOSC is back within 20 mV, in ring stage delays
      - enable_ready, at least 6
-     - 11.5 to 24.1
+     - 11.4 to 23.9
      - sf, 70 C, 1.14 V
    * - EN falling to OUT below 10% of the rail
      - disable_low, at most 1 period
@@ -141,7 +141,7 @@ specification's.
      - ss_cold, 0 C, 1.14 V
    * - Shortest pulse over the first 20 cycles after power-up
      - startup_pulse, at least 25%
-     - 46.4 to 49.9%
+     - 46.6 to 50.0%
      - ff_hot, 0 C, 1.26 V
    * - First full-swing edge after 2 ms at 0.5 V, from the rail's return, at ss_cold and ff_hot
      - dip_restart, at most 1000 us
@@ -175,8 +175,8 @@ start, over 0 and 70 C and 1.14 and 1.26 V at each corner:
      - 251 to 582 us
      - 378 to 653 us
    * - ff_hot
-     - 204 to 316 us
-     - 292 to 391 us
+     - 204 to 317 us
+     - 293 to 392 us
    * - sf
      - 181 to 479 us
      - 309 to 584 us
@@ -199,8 +199,8 @@ Standby current at each point (standby bench, nA):
      - 70 C, 1.14 V
      - 70 C, 1.26 V
    * - tt
-     - 1.23
-     - 1.76
+     - 1.22
+     - 1.75
      - 10.0
      - 11.4
    * - ss_cold
@@ -209,32 +209,35 @@ Standby current at each point (standby bench, nA):
      - 3.67
      - 4.17
    * - ff_hot
-     - 4.52
-     - 6.27
-     - 35.2
-     - 39.4
+     - 4.51
+     - 6.24
+     - 35.1
+     - 39.3
    * - sf
-     - 1.04
-     - 1.45
-     - 7.99
-     - 9.04
+     - 1.03
+     - 1.44
+     - 7.96
+     - 9.01
    * - fs
-     - 1.91
+     - 1.90
      - 2.74
-     - 16.0
+     - 15.9
      - 18.1
 
 Standby current grows about tenfold from 0 to 70 C at every corner, as off current does, and
-is largest at ff_hot, 70 C, 1.26 V (39.4 nA against 50 nA). At tt, 27 C, 1.2 V it is 2.78 nA:
+is largest at ff_hot, 70 C, 1.26 V (39.3 nA against 50 nA). At tt, 27 C, 1.2 V it is 2.77 nA:
 the 5 nA row is met, the plan's target of 1 nA is not.
 
 Supply current by block, enabled, code 16, 30 fF on OUT, tt, 27 C, 1.2 V (current bench, one
-supply source a block, same run): core with IOSC 129.1 nA, ring 121.6 nA, buffer 28.8 nA, in
-all 279.8 nA (supply_enabled, at most release 1's 281 nA plus 10 nA). The plan's target of
-250 nA is not reached. At the trimmed code the specification's supply_current row reads
-275.8 nA, against 270 nA in the sign-off run on commit e929f67 before the enable mode. The
-start-up path, whose limiters' gates are inverted while enabled, draws 2.97 nA of that from VDD
-at tt (design/bias_checks.py).
+supply source a block, same run): core with IOSC 129.1 nA, oscillator 155.5 nA, in all 284.9 nA
+(supply_enabled, at most release 1's 281 nA plus 10 nA). The schematic ring and buffer drew 150.4
+nA with their wire estimates (121.6 and 28.8 nA, sign-off run on commit eca56b1), 5.1 nA less.
+About 3 fF of each drawn ring node's wiring goes to other ring nodes, which swing the other way,
+where the estimates put every wire to ground. The plan's target of 250 nA is not reached. At the
+trimmed code the specification's supply_current row reads 281.0 nA, against 275.8 nA with the
+schematic ring (commit eca56b1) and 270 nA before the enable mode (commit e929f67). The start-up
+path, whose limiters' gates are inverted while enabled, draws 2.97 nA of that from VDD at tt
+(design/bias_checks.py).
 
 Trimming at test
 ----------------
@@ -306,13 +309,51 @@ The trim-search logic:
      - out
      - High while the code found is held
 
+Views
+-----
+
+The integrator builds every view from the sources with ``make gds`` and signoff. GDS, LEF and
+extracted netlists are build outputs and are not kept in the repository.
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Where
+     - Made by
+   * - SPICE schematic
+     - cells/padtick.spice, which includes cells/ptk_core.spice and cells/ptk_osc.spice with
+       their blocks
+     - Hand-written, one block a file
+   * - GDS
+     - build/gds/ptk_core.gds, build/gds/ptk_osc.gds, build/gds/padtick.gds
+     - ``make gds``: layout/ptk_core.py and layout/ptk_osc.py (kit PCells under KLayout's
+       Python, assembly with gdstk), then layout/padtick.py
+   * - LEF abstract
+     - build/lef/padtick.lef
+     - layout/padtick.py, from the macro's own geometry
+   * - Extracted netlists
+     - build/extracted/ptk_core.spice, ptk_osc.spice, padtick.spice
+     - ``signoff extract signoff/padtick_macro.toml padtick`` (and likewise for each leaf's
+       configuration): Magic, capacitance only, with the schematic's net names
+   * - Frequency model
+     - padtick/model.py
+     - f(code, T, V) from block simulations at a corner (The model)
+   * - RTL
+     - rtl/ptk_trim_search.sv
+     - The trim-search logic, synthesisable SystemVerilog
+
+A behavioural view of the macro for the hub's digital simulation (EN, TRIM, OUT) is not built
+yet; signoff/pending lists it.
+
 Results
 -------
 
-The figures below come from CI's ``make test`` (``signoff run -j 8`` on signoff/ptk_core.toml and
-signoff/padtick.toml) on commit eca56b1, on a clean clone with an empty HOME, on this machine's
-8 cores. Both the drawn core and the whole oscillator are SIGNOFF PASS, and every row of the
-specification is met. The enable mode's own rows are under Enable and start-up.
+The figures below come from CI's ``make test`` (``signoff run -j 8`` on signoff/ptk_core.toml,
+signoff/ptk_osc.toml, signoff/padtick_macro.toml and signoff/padtick.toml) on commit 02bd55d,
+on a clean clone with an empty HOME, on this machine's 8 cores. The two drawn leaves, the drawn
+macro and the whole oscillator are SIGNOFF PASS, and every row of the specification is met on
+both leaves extracted. The enable mode's own rows are under Enable and start-up.
 
 .. list-table::
    :header-rows: 1
@@ -324,7 +365,7 @@ specification is met. The enable mode's own rows are under Enable and start-up.
      - From
    * - function_tt: frequency at code 16, tt
      - 31.13 to 34.41 kHz
-     - 33.535 kHz, 2.5% under the upper limit
+     - 33.540 kHz, 2.5% under the upper limit
      - tt
      - extracted
    * - function_corners: output swing
@@ -334,17 +375,17 @@ specification is met. The enable mode's own rows are under Enable and start-up.
      - extracted
    * - trim_error: error at the best code, 27 C, 1.2 V
      - at most 2.5%
-     - 1.10%
+     - 1.03%
      - sf
      - extracted
    * - trim_error_mismatch: the same, worst of 30 samples
      - at most 2.5%
-     - 1.200%
-     - tt, sample 17
+     - 0.995%
+     - tt, sample 1
      - extracted
    * - trim_span: reach of codes 0 and 31 beyond 32.768 kHz
      - at least 9%
-     - 18.41%, 9.41 points over
+     - 19.08%, 10.08 points over
      - ss_cold
      - extracted
    * - trim_step: largest step between adjacent codes
@@ -354,32 +395,32 @@ specification is met. The enable mode's own rows are under Enable and start-up.
      - model
    * - drift: error over 0 to 70 C and 1.14 to 1.26 V after trim
      - at most 10%
-     - 3.03% (1.27 to 3.03% over the corners)
+     - 3.48% (1.21 to 3.48% over the corners)
      - ss_cold
      - extracted
    * - drift_temp (stretch): error over 0 to 70 C at 1.2 V
      - at most 6%
-     - 2.76%
+     - 3.22%
      - ss_cold
      - extracted
    * - supply_sensitivity (stretch)
      - at most 40 %/V
-     - 12.2 %/V (tt 3.7, ss_cold 10.6, ff_hot 9.0, sf 12.2, fs 4.8)
+     - 12.6 %/V (tt 4.1, ss_cold 10.1, ff_hot 9.2, sf 12.6, fs 4.6)
      - sf
      - extracted
    * - sigma_untrimmed: 1-sigma spread over mean, 30 samples
      - at most 3%
-     - 2.42%
+     - 2.50%
      - tt
      - extracted
    * - supply_current at the trimmed code, 30 fF load
      - at most 500 nA
-     - 276 nA
+     - 281 nA
      - tt
      - extracted
    * - duty cycle
      - 40 to 60%
-     - 48.8 to 51.8%
+     - 49.0 to 52.0%
      - ss_cold, 70 C, 1.14 V
      - extracted
    * - startup: first full-swing edge after a 100 us ramp
@@ -394,7 +435,7 @@ specification is met. The enable mode's own rows are under Enable and start-up.
      - extracted
    * - model_agreement: model against the whole oscillator, code 16, 27 C, 1.2 V
      - at most 1.5%
-     - 0.067% (0.016% at tt)
+     - 0.063% (0.012% at tt)
      - ss_cold
      - model and extracted
    * - logic_bench: failed checks of the search around the model's table
@@ -425,7 +466,16 @@ specification is met. The enable mode's own rows are under Enable and start-up.
 
 The drawn core alone has no DRC error in the kit's KLayout deck, matches its schematic in LVS
 (202 devices, 10 ports) and starts (core_start) in 176 to 449 us at tt, ss_cold and ff_hot over
-0 and 70 C and 1.14 and 1.26 V.
+0 and 70 C and 1.14 and 1.26 V. The drawn oscillator alone (72 devices, 5 ports), fed 64.5 nA
+from a bench source with RDY high, gives a duty cycle of 48.8 to 52.4% at OUT at the same
+points (osc_alone_duty, at least 40% and at most 60%, worst at ss_cold, 70 C, 1.14 V). The
+whole drawn macro (274 devices, 9 ports, its LEF with 9 pins and no metal outside a pin or
+obstruction) gives its first full-swing edge 202 to 326 us after a 100 us ramp at the same
+points (macro_startup, at most 1000 us, worst at ss_cold, 0 C, 1.14 V), the same as the two
+leaves joined without the macro's wires. Every planted fault is caught: fault_startup by
+core_start, fault_layout by LVS of the core, fault_osc_layout (the fourth timing capacitor's
+TopVia1 left out, so it hangs off its ring node) by LVS of the oscillator, fault_model by
+trim_step, fault_logic by logic_bench and fault_enable by restart.
 
 Start-up after a supply ramp now takes 202 to 326 us, against 95 us at worst in release 1
 (sign-off run on commit e929f67). The
@@ -461,7 +511,7 @@ frequency error against 32.768 kHz.
 
 The model bench (``model`` in signoff/padtick.toml) characterises the blocks at the sign-off
 corner, gives the largest step between adjacent codes (trim_step) and compares the model at
-code 16 with one whole-oscillator transient on the extracted core (model_agreement). Three
+code 16 with one whole-oscillator transient on the extracted leaves (model_agreement). Three
 records take too long for CI. Each is a make target that writes a generated table. The records
 below were made on release 1's netlists (cells and layout at commit 830987c). The rail segment's
 gate has changed since, so they describe release 1's core and are not yet made again on this one:
@@ -496,6 +546,9 @@ process with that corner's passives (model, from the grid), both of release 1's 
 Layout and area
 ---------------
 
+The macro is two drawn leaves inside a VDD and a VSS ring, each leaf and the macro drawn by a
+short script of its own.
+
 The core is drawn by layout/ptk_core.py. Its PMOS units (the pair, the start-up's hold and delay
 copies, the 28 base units and the five trim branches) form one array of 9 by 17 units of 2/10,
 each group placed by point symmetry about the centre, with the 1-unit branch at the centre and a
@@ -506,17 +559,68 @@ with the start-up switch and device beside them. The rail gate's four PMOS diode
 along the top edge, each in a well of its own with its tie beside its source. The enable logic
 sits beside the mirror, its NMOS under the top tie and its PMOS in a well of their own, and
 IOSC's series switch and clamp sit beside the trim switches. Substrate ties run between the NMOS
-rows, and a tie ring closes the core. Our own rule script (``make rules``, layout/rules.py) finds
-no LU.b and no wide-metal spacing violation on the GDS of commit eca56b1.
+rows, and a tie ring closes the core.
 
 .. image:: ptk_core_layout.png
    :width: 100%
 
-The drawn core measures 15471 um2 (ptk_core.area_um2 of the sign-off run above), with 1640 fF of
-extracted wiring capacitance. The enable mode's devices added 342 um2. The ring and
-buffer are not drawn. They hold 810 um2 and 47 um2 of gate, and the ring's seven MIM capacitors
-(80 um2 each) go over its devices, so we estimate them near 3000 um2 and the whole oscillator
-near 18500 um2. That is an estimate, not a measured area.
+The oscillator (ptk_osc) is drawn by layout/ptk_osc.py. Its 2/10 units form one NMOS array of two
+rows (the IOSC diode's three stacks of three, the copy's two stacks of four and the eight
+starving units of the seven stages and the buffer) and one PMOS array of two rows in one well
+(the VBP diode's three stacks of three and the eight starving units), each row closed by dummies.
+The starving units share eight columns, with the diode and copy stacks placed symmetrically on
+both sides, so their centroids fall within half a column of the diodes' (NMOS starving 7.5
+against diodes 7.33 and copy 7.0, PMOS 7.5 against 7.67, in column units). Each stage's switches
+sit in its own column between the two arrays, the stages in the order 4, 3, 5, 2, 6, 1, 7 so that
+every ring node spans one or two columns on Metal3, and the seven MIM capacitors lie in one row
+over the arrays, each reached from its stage by the same Metal2 drop and via stack. The buffer
+follows the last stage, with the hold beside it. IOSC and RDY come out on Metal3 pads at the top
+edge and OUT at the bottom edge, and VDD and VSS run the cell's width on Metal3.
+
+The ring nodes n1 to n6 carry 7.6 to 8.2 fF of extracted wiring each, about 3 fF of it to other
+ring nodes, and OSC carries 13.0 fF, because it also runs to the buffer's input and the hold. The first cut, with the schematic's 8.92 um capacitors, ran 5.1% slow, so the capacitor
+came down to 8.665 um square, which keeps code 16 where the schematic with its wire estimates
+put it: 33.540 kHz at tt against 33.535 kHz before (function_tt), and trim_span at ss_cold reads
+19.08% against 9%, 10.08 points of margin (sign-off run under Results).
+
+layout/padtick.py places the oscillator under the core with their left edges aligned and 2.4 um
+between them, joins IOSC and RDY from the core's own points by straight Metal4 wires with one
+Metal3 jog in the gap, brings EN and TRIM4 to TRIM0 up to the top edge and OUT down to the bottom
+edge on Metal4, and draws the VSS ring inside the VDD ring, 1 um wide on Metal3 along the top and
+bottom and Metal4 up the sides. The same script writes the LEF abstract from that geometry: the
+size, each pin on its Metal4 wire at the edge, the two rings as VDD and VSS, and an obstruction
+on every metal over the rest.
+
+.. image:: padtick_layout.png
+   :width: 100%
+
+The macro, from ``make layout-png``: the core above, the oscillator below with its MIM row over
+the arrays, and the two rings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+     - Extracted wiring
+   * - ptk_core
+     - 253.0 by 61.15 um
+     - 15471 um2
+     - 1640 fF
+   * - ptk_osc
+     - 179.0 by 19.6 um
+     - 3508 um2
+     - 292 fF
+   * - padtick (the macro)
+     - 259.4 by 89.55 um
+     - 23229 um2, target under 25,000 um2
+     - 2024 fF
+
+The areas are signoff's CELL.area_um2 and the wiring its CELL.wiring_fF, in the sign-off run
+named under Results. Each of the three has no DRC error in the kit's KLayout deck and matches its
+schematic in LVS, and our own rule script (``make rules``, layout/rules.py) finds no LU.b and no
+wide-metal spacing violation on any of them.
 
 The trim-search logic, routed by the stock flow at 45% core utilisation inside the platform's
 power ring, is 188.4 by 188.4 um with 10696 um2 of cells (the flow's final report in the
@@ -526,15 +630,20 @@ sign-off run above). Its slacks are hold-limited: setup slack is 761 ns at the s
 Open items
 ----------
 
-Every row of the specification and every row of our own is met. signoff/pending, which CI
-prints, lists what release 2 has not built yet: the ring and buffer drawn as one cell (ptk_osc)
-with its row osc_alone_duty, the whole macro with its LEF and its row macro_startup, a planted
-layout fault in ptk_osc, and the trim search on transistors. The model's long records above are
-release 1's and are to be made again on the present core. Of the enable mode's targets, the
-first edge within 300 us of EN (255 us at worst) and the 40% shortest pulse (43.9%) are met; the
-1 nA standby current at tt (2.78 nA) and the 250 nA enabled current (279.8 nA) are not, and
-both stand in signoff/pending as targets of our own. RDY's delay is judged after EN (enable_ready);
-after power-up and after a dip it is not measured.
+Every row of the specification and every row of our own is met, on both leaves extracted.
+signoff/pending, which CI prints, lists what release 2 has not built yet: the trim search on
+transistors and the macro's behavioural view. The model's long records above are release 1's
+and are to be made again on the present core and oscillator. Of the enable mode's targets, the
+first edge within 300 us of EN (255 us at worst) and the 40% shortest pulse (44.1%) are met; the
+1 nA standby current at tt (2.77 nA) and the 250 nA enabled current (284.9 nA) are not, and
+both stand in signoff/pending as targets of our own. RDY's delay is judged after EN
+(enable_ready); after power-up and after a dip it is not measured.
+
+The rows of signoff/padtick.toml simulate the two extracted leaves joined at the top cell's
+nets, without the macro's joining wires and rings. Those are in the whole macro's extraction,
+on which only the start-up is judged (macro_startup). The oscillator's starving units share a
+block of eight columns with the diode stacks on both sides rather than one by one among them,
+so their centroids lie within half a column of the diodes' and not on them.
 
 The enable and restart benches are run by padtick/enable.py, which takes a run that the kit's
 MOS models stop on a time step too small again at a 40 ns and then a 25 ns step ceiling. The dip

@@ -144,10 +144,15 @@ limit was eased. The rows whose cover is not built yet stand in signoff/pending 
        trim_span's margin at ss_cold (10.84% against 9%). Seven MIMs in a row with 20 to 40 um
        of wire a node lower f by 2 to 4%, and trim_span fails once the ring is extracted.
      - high
-     - The timing capacitor is resized from the extracted node, keeping code 16 where release 1
-       put it, and trim runs at ss_cold on the extracted ring before the wire estimates leave.
-     - To be covered by trim (span_pct) at ss_cold and function_tt on the drawn and extracted
-       ring and buffer, which are not drawn yet.
+     - The drawn ring put 7.6 to 8.2 fF of wiring on n1 to n6 and 13 fF on OSC, and ran 5.1%
+       slow at first. The timing capacitor came down from 8.92 um to 8.665 um square, which
+       keeps code 16 where the schematic with its wire estimates put it. Trim ran at ss_cold
+       on the extracted ring with the new capacitor (19.08%) before the full sign-off run. The
+       estimates had already left the schematic with the restructuring into ptk_osc, so no
+       run has both the drawn ring and the estimates.
+     - function_tt (33.540 kHz, against 33.535 kHz with the estimates) and trim (span_pct),
+       whose worst is 19.08% at ss_cold against 9%, on both leaves extracted (sign-off run on
+       commit 02bd55d).
    * - R2
      - On enable with the rail settled, the 0.15/5 start-up device sees full drive at once and
        pushes a few hundred nA into NG against a 23 nA loop until X crosses. IOSC overshoots
@@ -166,8 +171,8 @@ limit was eased. The rows whose cover is not built yet stand in signoff/pending 
        about 15% of the period). RDY alone does not keep that from OUT.
      - high
      - While RDY is low a PMOS holds OSC high, so the other stages settle to alternate rails
-       and the ring starts with one edge. RDY rises after a delay node, 11.5 to 24 stage
-       delays after IOSC is back (enable bench, sign-off run on commit eca56b1). OUT is gated by a NAND with RDY in the buffer.
+       and the ring starts with one edge. RDY rises after a delay node, 11.4 to 23.9 stage
+       delays after IOSC is back (enable bench, sign-off run on commit 02bd55d). OUT is gated by a NAND with RDY in the buffer.
      - The shortest pulse at OUT over the first 20 cycles after power-up (startup_pulse) and
        after enable (enable_pulse), every corner at 0 and 70 C and 1.14 and 1.26 V, and RDY's
        delay after IOSC is back, at least six stage delays after EN (enable_ready, same points).
@@ -194,6 +199,6 @@ limit was eased. The rows whose cover is not built yet stand in signoff/pending 
      - The dip bench (dip_restart, dip_ready) at ss_cold and ff_hot, the restart bench at
        tt, ss_cold and ff_hot for EN low 1 us, 30 us and 1 ms, and fault_enable (the EN
        re-arm device left out), which restart catches: no edge in 1200 us at ss_cold after a
-       1 us pulse (sign-off run on commit eca56b1). Simulated at 0.5 V the loop does not
+       1 us pulse (sign-off run on commit 02bd55d). Simulated at 0.5 V the loop does not
        stop: it keeps 4% of its live current at ss_cold and 22% at ff_hot, so the dip bench
        sees no stopped loop.

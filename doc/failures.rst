@@ -301,6 +301,25 @@ A restart that never came was an error, not a figure
    bound that fails the 1000 us row; a shorter record, such as a run stopped on a time step too
    small, is still an error. The dip bench reads its restart the same way.
 
+Oscillator and macro layout
+---------------------------
+
+The drawn ring ran 5.1% slow
+   The first cut of layout/ptk_osc.py, with the schematic's 8.92 um capacitors, put 8.5 to
+   9.1 fF of extracted wiring on each of n1 to n6 and 13.7 fF on OSC, and osc_alone at tt gave
+   31924 Hz against 33645 Hz on the schematic (signoff sim of osc_alone at tt on the
+   extracted cell). The capacitor's side came down to 8.64 um, which gave 33744 Hz, and then to
+   8.665 um, which gave 33593 Hz, and the whole oscillator at code 16 reads 33540 Hz against
+   33535 Hz with the schematic's wire estimates (signoff sim of osc at tt on both extracted
+   leaves). The layout script and the stage's SPICE file carry the side together.
+
+The macro's first assembly failed DRC twice
+   Via3 under the VDD straps sat 0.045 um inside the strap's end at the ring (V3.c1), because
+   the strap stopped at the ring's centre line; the straps now run across the ring's whole
+   width. RDY's via stack started with a Metal2 pad on its label, 0.185 um from the next Metal2
+   drop (M2.b); its stack now starts on the Metal3 track that the drop ends on (signoff run of
+   signoff/padtick_macro.toml, drc, on the working tree before commit 02bd55d).
+
 Crossings
 ---------
 

@@ -126,7 +126,8 @@ def unit_plan():
 
 # devices, under KLayout's Python with the kit's PCell library
 
-def draw_devices(path):
+def draw_devices(path, devices=None, prefix="ptk_core_"):
+    """Each kit device once, as a cell named with the prefix; the core's own devices by default."""
     root = os.environ["KLAYOUT_PATH"]
     sys.path += [os.path.join(root, "python"), os.path.join(root, "python/pycell4klayout-api/source/python")]
     import klayout.db as db
@@ -136,12 +137,12 @@ def draw_devices(path):
     layout.technology_name = "sg13g2"
     output = db.Layout()
     output.dbu = layout.dbu
-    for name, (pcell, width, length) in DEVICES.items():
+    for name, (pcell, width, length) in (devices or DEVICES).items():
         params = {"w": width, "l": length}
         if pcell != "cmim":
             params["ng"] = "1"
         variant = layout.create_cell(pcell, "SG13_dev", params)
-        cell = output.create_cell("ptk_core_" + name)
+        cell = output.create_cell(prefix + name)
         for index in layout.layer_indexes():
             info = layout.get_info(index)
             target = output.layer(info.layer, info.datatype)
@@ -154,13 +155,13 @@ def draw_devices(path):
 # assembly, with gdstk
 
 class Core:
-    def __init__(self, devices_path):
+    def __init__(self, devices_path, name="ptk_core"):
         import gdstk
         self.gdstk = gdstk
         source = gdstk.read_gds(devices_path)
-        self.devices = {cell.name[len("ptk_core_"):]: cell for cell in source.cells}
-        self.library = gdstk.Library("ptk_core", unit=1e-6, precision=1e-9)
-        self.top = self.library.new_cell("ptk_core")
+        self.devices = {cell.name[len(name) + 1:]: cell for cell in source.cells}
+        self.library = gdstk.Library(name, unit=1e-6, precision=1e-9)
+        self.top = self.library.new_cell(name)
         for cell in self.devices.values():
             self.library.add(cell)
         self.wires = []

@@ -4,6 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import ptk_core  # noqa: E402
 from ptk_core import CONT, M1, M3, M4, M5, NWELL, POLY, PSD, TM1, TV1, V2, V3, V4, Core, snap  # noqa: E402
 
 # timing capacitor side, resized with the schematic from the extracted ring node
@@ -29,28 +30,7 @@ PREFIX = "ptk_osc_"
 
 
 def draw_devices(path):
-    root = os.environ["KLAYOUT_PATH"]
-    sys.path += [os.path.join(root, "python"), os.path.join(root, "python/pycell4klayout-api/source/python")]
-    import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401
-
-    layout = db.Layout()
-    layout.technology_name = "sg13g2"
-    output = db.Layout()
-    output.dbu = layout.dbu
-    for name, (pcell, width, length) in DEVICES.items():
-        params = {"w": width, "l": length}
-        if pcell != "cmim":
-            params["ng"] = "1"
-        variant = layout.create_cell(pcell, "SG13_dev", params)
-        cell = output.create_cell(PREFIX + name)
-        for index in layout.layer_indexes():
-            info = layout.get_info(index)
-            target = output.layer(info.layer, info.datatype)
-            for shape in variant.each_shape(index):
-                if not shape.is_text():
-                    cell.shapes(target).insert(shape)
-    output.write(path)
+    ptk_core.draw_devices(path, DEVICES, PREFIX)
 
 
 # outline, the guard ring's implant edge at the origin
@@ -117,15 +97,7 @@ def node(stage):
 
 class Osc(Core):
     def __init__(self, devices_path):
-        import gdstk
-        self.gdstk = gdstk
-        source = gdstk.read_gds(devices_path)
-        self.devices = {cell.name[len(PREFIX):]: cell for cell in source.cells}
-        self.library = gdstk.Library("ptk_osc", unit=1e-6, precision=1e-9)
-        self.top = self.library.new_cell("ptk_osc")
-        for cell in self.devices.values():
-            self.library.add(cell)
-        self.wires = []
+        super().__init__(devices_path, "ptk_osc")
         self.points = {}
         self.bus = []
 

@@ -20,41 +20,41 @@ started again, through a start-up kick limited to about the loop current.
 ```
        EN  TRIM4..TRIM0
         |      |
-   +----v------v-----------+ IOSC +--------------------+ OSC  +--------------+ OUT
-   | ptk_core              |----->| ptk_ring           |----->| ptk_buf      |-----> 30 fF
-   |  ptk_bias + start-up  |      |  reference diodes  | VBN  |  starved     |
-   |  ptk_trim (28 + code) |      |  7 starved stages  |----->|  NAND on RDY |
-   |  enable, RDY delay    |      |  MIM timing caps   | VBP  |  driver      |
-   +-----------+-----------+      +---------^----------+----->+------^-------+
-               | RDY                        |                        |
-               +----------------------------+------------------------+
+   +----v------v-----------+ IOSC +---------------------------------------+ OUT
+   | ptk_core (drawn)      |----->| ptk_osc (drawn)                       |-----> 30 fF
+   |  ptk_bias + start-up  |      |  reference diodes, 7 starved stages,  |
+   |  ptk_trim (28 + code) | RDY  |  MIM timing caps, hold on OSC         |
+   |  enable, RDY delay    |----->|  buffer: starved, NAND on RDY, driver |
+   +-----------------------+      +---------------------------------------+
+   padtick: the macro, both leaves inside a VDD and VSS ring, with its LEF
 ```
 
 ## Results
 
-The figures below come from CI's `make test` (`signoff run -j 8` on signoff/ptk_core.toml and
-signoff/padtick.toml) on commit eca56b1, on a clean clone with an empty HOME, on this machine's 8
-cores. Both the drawn core and the whole oscillator are SIGNOFF PASS, every row of the
-specification is met, and so is every row of our own. signoff/pending lists only what release 2
-has not built yet.
+The figures below come from CI's `make test` (`signoff run -j 8` on signoff/ptk_core.toml,
+signoff/ptk_osc.toml, signoff/padtick_macro.toml and signoff/padtick.toml) on commit 02bd55d, on
+a clean clone with an empty HOME, on this machine's 8 cores. The two drawn leaves, the drawn
+macro and the whole oscillator are SIGNOFF PASS, every row of the specification is met with both
+leaves extracted, and so is every row of our own. signoff/pending lists what release 2 has not
+built yet and two targets of our own.
 
 | Row | Limit | Result | Worst at | From |
 |---|---|---|---|---|
-| function_tt: frequency at code 16, tt | 31.13 to 34.41 kHz | 33.535 kHz, 2.5% under the upper limit | tt | extracted |
+| function_tt: frequency at code 16, tt | 31.13 to 34.41 kHz | 33.540 kHz, 2.5% under the upper limit | tt | extracted |
 | function_corners: output swing | at least 95% | 99.997% | ff_hot, 70 C, 1.14 V | extracted |
-| trim_error: error at the best code, 27 C, 1.2 V | at most 2.5% | 1.10% | sf | extracted |
-| trim_error_mismatch: the same, worst of 30 samples | at most 2.5% | 1.200% | tt, sample 17 | extracted |
-| trim_span: reach of codes 0 and 31 beyond 32.768 kHz | at least 9% | 18.41%, 9.41 points over | ss_cold | extracted |
+| trim_error: error at the best code, 27 C, 1.2 V | at most 2.5% | 1.03% | sf | extracted |
+| trim_error_mismatch: the same, worst of 30 samples | at most 2.5% | 0.995% | tt, sample 1 | extracted |
+| trim_span: reach of codes 0 and 31 beyond 32.768 kHz | at least 9% | 19.08%, 10.08 points over | ss_cold | extracted |
 | trim_step: largest step between adjacent codes | at most 5% | 3.80% (3.59 to 3.80% over the corners) | ff_hot | model |
-| drift: error over 0 to 70 C and 1.14 to 1.26 V after trim | at most 10% | 3.03% (1.27 to 3.03% over the corners) | ss_cold | extracted |
-| drift_temp (stretch): error over 0 to 70 C at 1.2 V | at most 6% | 2.76% | ss_cold | extracted |
-| supply_sensitivity (stretch) | at most 40 %/V | 12.2 %/V (tt 3.7, ss_cold 10.6, ff_hot 9.0, sf 12.2, fs 4.8) | sf | extracted |
-| sigma_untrimmed: 1-sigma spread over mean, 30 samples | at most 3% | 2.42% | tt | extracted |
-| supply_current at the trimmed code, 30 fF load | at most 500 nA | 276 nA | tt | extracted |
-| duty cycle | 40 to 60% | 48.8 to 51.8% | ss_cold, 70 C, 1.14 V | extracted |
+| drift: error over 0 to 70 C and 1.14 to 1.26 V after trim | at most 10% | 3.48% (1.21 to 3.48% over the corners) | ss_cold | extracted |
+| drift_temp (stretch): error over 0 to 70 C at 1.2 V | at most 6% | 3.22% | ss_cold | extracted |
+| supply_sensitivity (stretch) | at most 40 %/V | 12.6 %/V (tt 4.1, ss_cold 10.1, ff_hot 9.2, sf 12.6, fs 4.6) | sf | extracted |
+| sigma_untrimmed: 1-sigma spread over mean, 30 samples | at most 3% | 2.50% | tt | extracted |
+| supply_current at the trimmed code, 30 fF load | at most 500 nA | 281 nA | tt | extracted |
+| duty cycle | 40 to 60% | 49.0 to 52.0% | ss_cold, 70 C, 1.14 V | extracted |
 | startup: first full-swing edge after a 100 us ramp | at most 1000 us | 326 us (202 to 326 us) | ss_cold, 0 C, 1.14 V | extracted |
 | bias_start: core alone, IOSC within 10% of its live level | at most 1000 us | 449 us (176 to 449 us) | ss_cold, 70 C, 1.14 V | extracted |
-| model_agreement: model against the whole oscillator, code 16, 27 C, 1.2 V | at most 1.5% | 0.067% (0.016% at tt) | ss_cold | model and extracted |
+| model_agreement: model against the whole oscillator, code 16, 27 C, 1.2 V | at most 1.5% | 0.063% (0.012% at tt) | ss_cold | model and extracted |
 | logic_bench: failed checks of the search around the model's table | 0 | 0 of 81 cases (75 from the model's records, 6 directed), no tie |  | RTL |
 | logic_reset: outputs unknown after reset | 0 | 0 in 333 samples |  | RTL |
 | logic_slack_slow: worst slack, 5% derate | at least 0 ns | 0.460 ns (hold; setup 761 ns) | slow, 1.08 V, 125 C | layout |
@@ -66,21 +66,21 @@ and 1.14 and 1.26 V unless named:
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
-| standby_tt: supply current with EN low, tt, 27 C, 1.2 V | at most 5 nA | 2.78 nA | tt |
-| standby_corners: the same at every corner | at most 50 nA | 0.32 to 39.4 nA | ff_hot, 70 C, 1.26 V |
+| standby_tt: supply current with EN low, tt, 27 C, 1.2 V | at most 5 nA | 2.77 nA | tt |
+| standby_corners: the same at every corner | at most 50 nA | 0.32 to 39.3 nA | ff_hot, 70 C, 1.26 V |
 | enable_start: EN rising to the first full-swing edge | at most 1000 us | 135 to 255 us | ss_cold, 70 C, 1.14 V |
-| enable_pulse: shortest pulse over the first 20 cycles after EN, share of the period | at least 25% | 43.9 to 49.9% | ff_hot, 0 C, 1.26 V |
-| enable_ready: RDY's rise after IOSC is back, in ring stage delays | at least 6 | 11.5 to 24.1 | sf, 70 C, 1.14 V |
+| enable_pulse: shortest pulse over the first 20 cycles after EN, share of the period | at least 25% | 44.1 to 49.9% | ff_hot, 0 C, 1.26 V |
+| enable_ready: RDY's rise after IOSC is back, in ring stage delays | at least 6 | 11.4 to 23.9 | sf, 70 C, 1.14 V |
 | disable_low: EN falling to OUT low | at most 1 period | 0.00067 periods | fs, 70 C, 1.14 V |
 | disable_edges: rising edges after EN falls | 0 | 0 |  |
-| startup_pulse: shortest pulse over the first 20 cycles after power-up | at least 25% | 46.4 to 49.9% | ff_hot, 0 C, 1.26 V |
+| startup_pulse: shortest pulse over the first 20 cycles after power-up | at least 25% | 46.6 to 50.0% | ff_hot, 0 C, 1.26 V |
 | restart: first edge after EN low for 1 us, 30 us, 1 ms (tt, ss_cold, ff_hot) | at most 1000 us | 93 to 260 us | ss_cold, 1 ms |
 | dip_restart: first edge after 2 ms at 0.5 V (ss_cold, ff_hot) | at most 1000 us | 157 to 180 us | ss_cold |
 | dip_ready: RDY high while the loop is stopped in that dip | 0 us | 0 us (the loop never stops at 0.5 V) |  |
-| supply_enabled: supply current at code 16, tt, 27 C, 1.2 V | at most 291 nA | 279.8 nA (core 129.1, ring 121.6, buffer 28.8) | tt |
+| supply_enabled: supply current at code 16, tt, 27 C, 1.2 V | at most 291 nA | 284.9 nA (core 129.1, oscillator 155.5) | tt |
 
-From: extracted is the drawn core extracted by Magic (capacitance only) with the ring and buffer
-as schematic netlists with the kit's estimated wire loads; model is padtick/model.py with its
+From: extracted is the drawn core and the drawn oscillator, each extracted by Magic (capacitance
+only) and joined as the top cell joins them; model is padtick/model.py with its
 parameters from block simulations of those netlists at the row's corner; RTL is the trim-search
 logic in Icarus Verilog; layout is that logic routed by the kit's stock OpenROAD flow.
 
@@ -94,13 +94,23 @@ behind that choice. The same change took drift from 6.26% to 3.05%, trim_span fr
 The drawn core (signoff/ptk_core.toml) has no DRC error in the kit's KLayout deck and matches its
 schematic in LVS (202 devices, 10 ports). It measures 15471 um2 (ptk_core.area_um2) and carries
 1.64 pF of wiring capacitance. Its own core_start row gives 176 to 449 us at tt, ss_cold and
-ff_hot over 0 and 70 C and 1.14 and 1.26 V. Every planted fault is caught: fault_startup (the
-start-up hold capacitor returned to VDD) by core_start, fault_layout (trim bit 3 wired to the
-bit-4 branch) by LVS, fault_model (the 16-unit trim branch drawn with bit 3's eight units) by
-trim_step, fault_logic (the neighbours weighed by period error instead of frequency error) by
-logic_bench, and fault_enable (EN's re-arm of the start-up's hold node left out) by restart,
-with no edge in 1200 us at ss_cold after a 1 us pulse. Our own script (`make rules`,
-layout/rules.py) finds no LU.b and no wide-metal spacing violation on the GDS of commit eca56b1.
+ff_hot over 0 and 70 C and 1.14 and 1.26 V. The drawn oscillator (signoff/ptk_osc.toml, ring and
+buffer in one cell) matches in LVS (72 devices, 5 ports), measures 3508 um2 with 292 fF of
+wiring, and on a 64.5 nA bench current with RDY high gives a duty cycle of 48.8 to 52.4% at the
+same points (osc_alone_duty). Its timing capacitor was resized from the extracted ring node
+(8.92 to 8.665 um square), so code 16 stays at 33.540 kHz against 33.535 kHz with the
+schematic's wire estimates. The macro (signoff/padtick_macro.toml) places the oscillator under
+the core inside a VDD and a VSS ring, with every port on Metal4 at its edge and a LEF abstract
+from the same script. It matches in LVS (274 devices, 9 ports), measures 259.4 by 89.55 um,
+23229 um2 against the 25,000 um2 target, and starts 202 to 326 us after a 100 us ramp at the
+same points (macro_startup). Every planted fault is caught: fault_startup (the start-up hold
+capacitor returned to VDD) by core_start, fault_layout (trim bit 3 wired to the bit-4 branch)
+and fault_osc_layout (the fourth timing capacitor's TopVia1 left out) by LVS, fault_model (the
+16-unit trim branch drawn with bit 3's eight units) by trim_step, fault_logic (the neighbours
+weighed by period error instead of frequency error) by logic_bench, and fault_enable (EN's
+re-arm of the start-up's hold node left out) by restart. Our own script (`make rules`,
+layout/rules.py) finds no LU.b and no wide-metal spacing violation on any of the three GDS of
+commit 02bd55d.
 
 Start-up after a supply ramp takes 202 to 326 us, against 95 us in release 1 (sign-off run on
 commit e929f67): the kick is
@@ -108,7 +118,7 @@ limited to about the loop current so that the loop rises from below, and RDY hol
 until it has. The Padtick datasheet, in its section Enable and start-up, gives the sequence,
 the settling time at every corner and the standby current at every point. Of the enable mode's
 targets, the 300 us first edge and the 40% shortest pulse are met; 1 nA in standby at tt
-(2.78 nA) and 250 nA enabled (279.8 nA) are not; both stand in signoff/pending.
+(2.77 nA) and 250 nA enabled (284.9 nA) are not; both stand in signoff/pending.
 
 The period jitter is an estimate from .noise, not a row: 0.057% rms of the period at mid code
 (model bench at tt in the CI run above). The Padtick datasheet, in its section The model, gives
@@ -116,15 +126,16 @@ the model's long records: the grid of every process, temperature, supply and cod
 against the extracted core at every drift point, and 300 mismatch samples. Those records, and
 the plot below, were made on release 1's core and are not yet made again on this one.
 
-The whole CI run took 36 min 41 s of wall time and 3 h 45 min of CPU time (user and system) on
-commit eca56b1, about an hour of CPU time more than the 2 h 42 min of commit e929f67, which had
-none of the enable mode's benches and fault.
+The whole CI run took 36 min 30 s of wall time and 3 h 52 min of CPU time (user and system) on
+commit 02bd55d. The two new configurations (the oscillator alone and the macro's start-up at
+twelve points) and the drawn oscillator in every bench added about 20 minutes of CPU time to the
+3 h 32 min of commit d4e5592, where the ring and buffer were schematic.
 
 ![Frequency against temperature at the trimmed code](doc/model_temperature.png)
 
 ![EN, RDY and OUT in the enable bench at tt](doc/enable.png)
 
-![ptk_core layout](doc/ptk_core_layout.png)
+![padtick macro layout: the core above, the oscillator below, inside the VDD and VSS rings](doc/padtick_layout.png)
 
 ## Use
 
@@ -135,15 +146,15 @@ image; the Makefile makes its own Python venv from requirements.txt):
 | Command | What it does |
 |---|---|
 | `make osc` | Runs the oscillator at typical (tt, 27 C, 1.2 V, code 16), prints frequency, duty cycle, swing and supply current, and writes the waveform plot build/osc/osc.png |
-| `bash .ci/run` | Installs the system packages, then runs the test command `make test`: the core's GDS, pytest, `signoff run` on signoff/ptk_core.toml and signoff/padtick.toml, and the open list signoff/pending |
+| `bash .ci/run` | Installs the system packages, then runs the test command `make test`: the three GDS and the LEF, pytest, `signoff run` on signoff/ptk_core.toml, signoff/ptk_osc.toml, signoff/padtick_macro.toml and signoff/padtick.toml, and the open list signoff/pending |
 
 Other targets, outside CI:
 
 | Command | What it does |
 |---|---|
-| `make gds` | Draws the core into build/gds/ptk_core.gds (kit PCells under KLayout's Python, assembly with gdstk) |
-| `make rules` | Measures LU.b and the wide-metal spacing on the drawn core |
-| `make layout-png` | Writes doc/ptk_core_layout.png from the GDS |
+| `make gds` | Draws the core and the oscillator into build/gds/ptk_core.gds and build/gds/ptk_osc.gds (kit PCells under KLayout's Python, assembly with gdstk), then the macro into build/gds/padtick.gds with its LEF build/lef/padtick.lef |
+| `make rules` | Measures LU.b and the wide-metal spacing on the two drawn leaves and the macro |
+| `make layout-png` | Writes doc/ptk_core_layout.png and doc/padtick_layout.png from the GDS |
 | `make enable-plot` | Runs the enable bench once at tt, 27 C, 1.2 V and writes doc/enable.png (EN, RDY and OUT) |
 | `make crossings` | Runs core_start and osc once at the crossings of the ranges and writes doc/crossings.rst |
 | `make tables` | Remakes the gm/ID, triode-stack, delay, bias-check and supply-slope tables in design/, minutes each |
@@ -164,12 +175,12 @@ failed stands in signoff/pending, which CI prints.
 | Folder | Contents |
 |---|---|
 | cells/ | One hand-written SPICE file a block, and the top cells/padtick.spice |
-| benches/ | Plain ngspice decks: osc, startup, core_start, standby, enable, restart, dip and current (supply by block) |
+| benches/ | Plain ngspice decks: osc, osc_alone (the oscillator cell on a bench current), startup, core_start, standby, enable, restart, dip and current (supply by block) |
 | padtick/ | Python: measurement (measure.py, startup.py, enable.py, blocks.py), the trim, drift, enable and restart command benches, the model (model.py) with its bench and records, the logic's Icarus benches (logic.py), the enable plot, ngspice runner |
 | rtl/ | The trim-search logic in SystemVerilog and its two Icarus benches |
 | flow/ | The logic's flow script with its configuration, constraints and timing script |
-| layout/ | The core's layout script and our own LU.b and wide-metal spacing check |
+| layout/ | The layout scripts of the core, the oscillator and the macro (with its LEF), and our own LU.b and wide-metal spacing check |
 | design/ | gm/ID, triode-stack, supply-slope and delay tables, the crossings script, with their generated summaries |
-| signoff/ | The two sign-off configurations, the locked limits and the open list |
+| signoff/ | The four sign-off configurations, the locked limits and the open list |
 | tests/ | pytest; tests/cases/ holds the generators of the synthetic raw files and GDS cases and the logic bench's generated table, tests/faults/ the planted faults |
 | doc/ | Datasheet, design review table, failure notes, crossings table, the model's generated records, plots |
