@@ -6,9 +6,10 @@
 vsup vsrc 0 dc {vdd}
 rsup vsrc vdd 10
 
-* The core's output at code 16, tt, 27 C, 1.2 V is 64.5 nA (datasheet, section How it works). The source
-* stays at that value at every corner, so the row judges the ring and buffer, not the bias.
-iosc vdd iosc 64.5n
+* The extracted core gives 64.4 nA at code 16, tt, 27 C, 1.2 V into the ring's diode (model
+* bench, sign-off run on commit 02bd55d). The source stays at that value at every corner, so the
+* row judges the ring and buffer, not the bias.
+iosc vdd iosc 64.4n
 
 * RDY from the rail, as the core drives it once the bias is live
 rrdy vdd rdy 1k

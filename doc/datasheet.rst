@@ -49,12 +49,14 @@ Enable and start-up below gives the sequence.
 
 The trim mirror copies the pair's reference unit: 28 base units are always on, and branches of 1,
 2, 4, 8 and 16 units join through NMOS switches driven by TRIM0 to TRIM4, and the sum reaches
-IOSC through one more NMOS switch, which EN opens. IOSC is 64.5 nA at code 16 at tt. Code 0
-gives 28/44 of that and code 31 gives 59/44.
+IOSC through one more NMOS switch, which EN opens. IOSC is 64.4 nA at code 16 at tt, 27 C,
+1.2 V (the model bench's operating point of the extracted core into the ring's diode, in the
+sign-off run under Results). Code 0 gives 28/44 of that and code 31 gives 59/44.
 
 The ring has seven stages. Each stage's pull-down is starved at IOSC and its pull-up at IOSC/2,
 from reference diodes built as 3 by 3 arrays of stage-size units, and each stage output carries a
-MIM capacitor of about 113 fF and 7.6 to 8.2 fF of its own wiring. The buffer's first stage is
+MIM capacitor of about 113 fF and 7.6 to 8.2 fF of its own wiring (extracted, in the sign-off
+run under Results). The buffer's first stage is
 starved 2 to 1 with a long deciding NMOS, so it switches cleanly near the ring's own threshold,
 and a restoring stage and a driver follow. The restoring stage is a NAND with RDY from the core,
 so OUT is low while RDY is low, and one PMOS holds OSC high while RDY is low.
@@ -578,10 +580,13 @@ follows the last stage, with the hold beside it. IOSC and RDY come out on Metal3
 edge and OUT at the bottom edge, and VDD and VSS run the cell's width on Metal3.
 
 The ring nodes n1 to n6 carry 7.6 to 8.2 fF of extracted wiring each, about 3 fF of it to other
-ring nodes, and OSC carries 13.0 fF, because it also runs to the buffer's input and the hold. The first cut, with the schematic's 8.92 um capacitors, ran 5.1% slow, so the capacitor
-came down to 8.665 um square, which keeps code 16 where the schematic with its wire estimates
-put it: 33.540 kHz at tt against 33.535 kHz before (function_tt), and trim_span at ss_cold reads
-19.08% against 9%, 10.08 points of margin (sign-off run under Results).
+ring nodes, and OSC carries 13.0 fF, because it also runs to the buffer's input and the hold. The
+first cut, with the schematic's 8.92 um capacitors, ran 5.1% slow (osc_alone at tt, 31924 Hz
+against 33645 Hz on the schematic, ``signoff sim`` runs recorded in doc/failures.rst), so the
+capacitor came down to 8.665 um square, which keeps code 16 where the schematic with its wire
+estimates put it: 33.540 kHz at tt against 33.535 kHz in the sign-off run on commit eca56b1
+(function_tt), and trim_span at ss_cold reads 19.08% against 9%, 10.08 points of margin (sign-off
+run under Results).
 
 layout/padtick.py places the oscillator under the core with their left edges aligned and 2.4 um
 between them, joins IOSC and RDY from the core's own points by straight Metal4 wires with one

@@ -144,15 +144,15 @@ limit was eased. The rows whose cover is not built yet stand in signoff/pending 
        trim_span's margin at ss_cold (10.84% against 9%). Seven MIMs in a row with 20 to 40 um
        of wire a node lower f by 2 to 4%, and trim_span fails once the ring is extracted.
      - high
-     - The drawn ring put 7.6 to 8.2 fF of wiring on n1 to n6 and 13 fF on OSC, and ran 5.1%
-       slow at first. The timing capacitor came down from 8.92 um to 8.665 um square, which
-       keeps code 16 where the schematic with its wire estimates put it. Trim ran at ss_cold
-       on the extracted ring with the new capacitor (19.08%) before the full sign-off run. The
-       estimates had already left the schematic with the restructuring into ptk_osc, so no
-       run has both the drawn ring and the estimates.
-     - function_tt (33.540 kHz, against 33.535 kHz with the estimates) and trim (span_pct),
-       whose worst is 19.08% at ss_cold against 9%, on both leaves extracted (sign-off run on
-       commit 02bd55d).
+     - The drawn ring put 7.6 to 8.2 fF of wiring on n1 to n6 and 13 fF on OSC. Its first cut ran
+       5.1% slow (osc_alone at tt, signoff sim, in the failure notes). The timing capacitor came
+       down from 8.92 um to 8.665 um square, which keeps code 16 where the schematic with its wire
+       estimates put it. Trim ran at ss_cold on the extracted ring with the new capacitor (19.08%)
+       before the full sign-off run. The estimates had already left the schematic with the
+       restructuring into ptk_osc, so no run has both the drawn ring and the estimates.
+     - function_tt (33.540 kHz, against 33.535 kHz with the estimates on commit eca56b1) and trim
+       (span_pct), whose worst is 19.08% at ss_cold against 9%, on both leaves extracted (sign-off
+       run on commit 02bd55d).
    * - R2
      - On enable with the rail settled, the 0.15/5 start-up device sees full drive at once and
        pushes a few hundred nA into NG against a 23 nA loop until X crosses. IOSC overshoots

@@ -99,7 +99,7 @@ buffer in one cell) matches in LVS (72 devices, 5 ports), measures 3508 um2 with
 wiring, and on a 64.5 nA bench current with RDY high gives a duty cycle of 48.8 to 52.4% at the
 same points (osc_alone_duty). Its timing capacitor was resized from the extracted ring node
 (8.92 to 8.665 um square), so code 16 stays at 33.540 kHz against 33.535 kHz with the
-schematic's wire estimates. The macro (signoff/padtick_macro.toml) places the oscillator under
+schematic's wire estimates (sign-off run on commit eca56b1). The macro (signoff/padtick_macro.toml) places the oscillator under
 the core inside a VDD and a VSS ring, with every port on Metal4 at its edge and a LEF abstract
 from the same script. It matches in LVS (274 devices, 9 ports), measures 259.4 by 89.55 um,
 23229 um2 against the 25,000 um2 target, and starts 202 to 326 us after a 100 us ramp at the
