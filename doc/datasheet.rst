@@ -352,10 +352,12 @@ Results
 -------
 
 The figures below come from CI's ``make test`` (``signoff run -j 8`` on signoff/ptk_core.toml,
-signoff/ptk_osc.toml, signoff/padtick_macro.toml and signoff/padtick.toml) on commit 02bd55d,
-on a clean clone with an empty HOME, on this machine's 8 cores. The two drawn leaves, the drawn
-macro and the whole oscillator are SIGNOFF PASS, and every row of the specification is met on
-both leaves extracted. The enable mode's own rows are under Enable and start-up.
+signoff/ptk_osc.toml, signoff/padtick_macro.toml and signoff/padtick.toml) on commit 026b91a, on a
+clean clone with an empty HOME, on this machine's 8 cores. Every figure of the run on commit
+02bd55d, which other notes name, is the same in it but osc_alone_duty, whose bench current went
+from 64.5 to 64.4 nA. The two drawn leaves, the drawn macro and the whole oscillator are SIGNOFF
+PASS, and every row of the specification is met on both leaves extracted. The enable mode's own
+rows are under Enable and start-up.
 
 .. list-table::
    :header-rows: 1
@@ -468,7 +470,7 @@ both leaves extracted. The enable mode's own rows are under Enable and start-up.
 
 The drawn core alone has no DRC error in the kit's KLayout deck, matches its schematic in LVS
 (202 devices, 10 ports) and starts (core_start) in 176 to 449 us at tt, ss_cold and ff_hot over
-0 and 70 C and 1.14 and 1.26 V. The drawn oscillator alone (72 devices, 5 ports), fed 64.5 nA
+0 and 70 C and 1.14 and 1.26 V. The drawn oscillator alone (72 devices, 5 ports), fed 64.4 nA
 from a bench source with RDY high, gives a duty cycle of 48.8 to 52.4% at OUT at the same
 points (osc_alone_duty, at least 40% and at most 60%, worst at ss_cold, 70 C, 1.14 V). The
 whole drawn macro (274 devices, 9 ports, its LEF with 9 pins and no metal outside a pin or

@@ -32,11 +32,12 @@ started again, through a start-up kick limited to about the loop current.
 ## Results
 
 The figures below come from CI's `make test` (`signoff run -j 8` on signoff/ptk_core.toml,
-signoff/ptk_osc.toml, signoff/padtick_macro.toml and signoff/padtick.toml) on commit 02bd55d, on
-a clean clone with an empty HOME, on this machine's 8 cores. The two drawn leaves, the drawn
-macro and the whole oscillator are SIGNOFF PASS, every row of the specification is met with both
-leaves extracted, and so is every row of our own. signoff/pending lists what release 2 has not
-built yet and two targets of our own.
+signoff/ptk_osc.toml, signoff/padtick_macro.toml and signoff/padtick.toml) on commit 026b91a, on a
+clean clone with an empty HOME, on this machine's 8 cores. The run on commit 02bd55d, which other
+notes name, gave the same figures but osc_alone_duty (bench current 64.5 nA there, 64.4 nA here).
+The two drawn leaves, the drawn macro and the whole oscillator are SIGNOFF PASS, every row of the
+specification is met with both leaves extracted, and so is every row of our own. signoff/pending
+lists what release 2 has not built yet and two targets of our own.
 
 | Row | Limit | Result | Worst at | From |
 |---|---|---|---|---|
@@ -96,7 +97,7 @@ schematic in LVS (202 devices, 10 ports). It measures 15471 um2 (ptk_core.area_u
 1.64 pF of wiring capacitance. Its own core_start row gives 176 to 449 us at tt, ss_cold and
 ff_hot over 0 and 70 C and 1.14 and 1.26 V. The drawn oscillator (signoff/ptk_osc.toml, ring and
 buffer in one cell) matches in LVS (72 devices, 5 ports), measures 3508 um2 with 292 fF of
-wiring, and on a 64.5 nA bench current with RDY high gives a duty cycle of 48.8 to 52.4% at the
+wiring, and on a 64.4 nA bench current with RDY high gives a duty cycle of 48.8 to 52.4% at the
 same points (osc_alone_duty). Its timing capacitor was resized from the extracted ring node
 (8.92 to 8.665 um square), so code 16 stays at 33.540 kHz against 33.535 kHz with the
 schematic's wire estimates (sign-off run on commit eca56b1). The macro (signoff/padtick_macro.toml) places the oscillator under
@@ -110,7 +111,7 @@ and fault_osc_layout (the fourth timing capacitor's TopVia1 left out) by LVS, fa
 weighed by period error instead of frequency error) by logic_bench, and fault_enable (EN's
 re-arm of the start-up's hold node left out) by restart. Our own script (`make rules`,
 layout/rules.py) finds no LU.b and no wide-metal spacing violation on any of the three GDS of
-commit 02bd55d.
+commit 026b91a.
 
 Start-up after a supply ramp takes 202 to 326 us, against 95 us in release 1 (sign-off run on
 commit e929f67): the kick is
@@ -126,8 +127,8 @@ the model's long records: the grid of every process, temperature, supply and cod
 against the extracted core at every drift point, and 300 mismatch samples. Those records, and
 the plot below, were made on release 1's core and are not yet made again on this one.
 
-The whole CI run took 36 min 30 s of wall time and 3 h 52 min of CPU time (user and system) on
-commit 02bd55d. The two new configurations (the oscillator alone and the macro's start-up at
+The whole CI run took 36 min 1 s of wall time and 3 h 54 min of CPU time (user and system) on
+commit 026b91a (36 min 30 s and 3 h 52 min on commit 02bd55d). The two new configurations (the oscillator alone and the macro's start-up at
 twelve points) and the drawn oscillator in every bench added about 20 minutes of CPU time to the
 3 h 32 min of commit d4e5592, where the ring and buffer were schematic.
 
