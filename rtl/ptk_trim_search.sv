@@ -1,11 +1,16 @@
 // Trim search for the padtick oscillator, run at test against a 1.048576 MHz reference clock.
-// Each window counts reference cycles over 64 oscillator cycles, so a code on target reads 2048.
+// Each window counts reference cycles over WINDOW oscillator cycles, so a code on target reads
+// 32 WINDOW (2048 at the default 64).
 // A successive-approximation pass sets the code from bit 4 down to bit 0 and keeps a bit while the
 // oscillator still counts slow. A last window at the result is weighed against the count of the
 // code above it by a serial multiply, and the code with the smaller frequency error is held with
 // done.
 
-module ptk_trim_search (
+module ptk_trim_search #(
+    // Oscillator cycles a window, a power of two. 64 gives a count of 2048 and ties of two counts
+    // in 2048; a shorter window trades resolution for time (8 in the co-simulation on transistors).
+    parameter int WINDOW = 64
+) (
     input  logic       clk_ref,
     input  logic       rst_n,
     input  logic       start,
@@ -14,26 +19,35 @@ module ptk_trim_search (
     output logic       done
 );
 
-    localparam int WIDTH = 14;
-    localparam logic [WIDTH-1:0] TARGET = 14'd2048;
+    // count on target, and half of it: the weighing works on each count's excess over the half
+    localparam int TARGET_COUNT = 32 * WINDOW;
+    localparam int HALF_BITS = $clog2(TARGET_COUNT) - 1;
+    // the count saturates at eight times the target, a code far below 1/8 of 32.768 kHz
+    localparam int WIDTH = HALF_BITS + 4;
+    // edges of a window, and of the weighing's HALF_BITS cycles
+    localparam int EDGE_BITS = $clog2(WINDOW) + 1;
+    localparam int PRODUCT_BITS = WIDTH + HALF_BITS;
 
-    // last oscillator edge of the window (64 cycles) and of settling (2 cycles)
-    localparam logic [6:0] WINDOW_LAST = 7'd63;
-    localparam logic [6:0] SETTLE_LAST = 7'd1;
+    localparam logic [WIDTH-1:0] TARGET = TARGET_COUNT;
+    localparam logic [WIDTH-1:0] HALF = TARGET_COUNT / 2;
+
+    // last oscillator edge of the window and of settling (2 cycles)
+    localparam logic [EDGE_BITS-1:0] WINDOW_LAST = WINDOW - 1;
+    localparam logic [EDGE_BITS-1:0] SETTLE_LAST = 1;
     localparam logic [4:0] MID_CODE = 5'd16;
 
-    // serial multiply of the two counts' excess over 1024, ten bits of the upper one
-    localparam logic [6:0] WEIGH_LAST = 7'd9;
-    localparam logic [23:0] WEIGH_LIMIT = 24'd1 << 20;
+    // serial multiply of the two counts' excess over the half, HALF_BITS bits of the upper one
+    localparam logic [EDGE_BITS-1:0] WEIGH_LAST = HALF_BITS - 1;
+    localparam logic [PRODUCT_BITS-1:0] WEIGH_LIMIT = 1 << (2 * HALF_BITS);
 
     typedef enum logic [2:0] {IDLE, SETTLING, COUNTING, WEIGHING, HOLD} state_t;
 
     state_t            state;
     logic              last_window;
     logic [2:0]        bit_index;
-    logic [6:0]        edges;
+    logic [EDGE_BITS-1:0] edges;
     logic [WIDTH-1:0]  count;
-    logic [10:0]       upper_count;
+    logic [HALF_BITS:0] upper_count;
     logic              upper_seen;
 
     // oscillator synchroniser and edge
@@ -81,21 +95,22 @@ module ptk_trim_search (
     assign kept_code = slow ? trim : trim & ~(5'd1 << bit_index);
 
     // neighbour choice by frequency error
-    // The upper code was rejected, so it counts below 2048. With the lower code at or above 2048,
-    // |2048/n - 1| is smaller for the upper code when 1024 (lower + upper) < lower * upper, that is
-    // when (lower - 1024) (upper - 1024) > 2^20. The upper excess fits in ten bits, so the product
-    // is built by shift and add over ten cycles instead of by a combinational multiplier.
+    // The upper code was rejected, so it counts below the target T. With the lower code at or above
+    // T, |T/n - 1| is smaller for the upper code when T/2 (lower + upper) < lower * upper, that is
+    // when (lower - T/2) (upper - T/2) > (T/2)^2 (2^20 at the default window). The upper excess fits
+    // in HALF_BITS bits (ten), so the product is built by shift and add over as many cycles instead
+    // of by a combinational multiplier.
     // A lower code that counts fast is held, because the code above it is faster still.
     logic               weigh;
     logic [WIDTH-1:0]   lower_excess;
     logic [WIDTH:0]     partial;
-    logic [23:0]        product, product_next;
+    logic [PRODUCT_BITS-1:0] product, product_next;
     logic               upper_better;
 
-    assign weigh = upper_seen && slow && upper_count[10];
-    assign lower_excess = count - 14'd1024;
-    assign partial = {1'b0, product[23:10]} + (product[0] ? {1'b0, lower_excess} : '0);
-    assign product_next = {partial, product[9:1]};
+    assign weigh = upper_seen && slow && upper_count[HALF_BITS];
+    assign lower_excess = count - HALF;
+    assign partial = {1'b0, product[PRODUCT_BITS-1:HALF_BITS]} + (product[0] ? {1'b0, lower_excess} : '0);
+    assign product_next = {partial, product[HALF_BITS-1:1]};
     assign upper_better = product_next > WEIGH_LIMIT;
 
     // search sequence
@@ -126,7 +141,7 @@ module ptk_trim_search (
                 // the lower count stays in count while the product is built
                 if (weigh) begin
                     state <= WEIGHING;
-                    product <= {14'b0, upper_count[9:0]};
+                    product <= {{WIDTH{1'b0}}, upper_count[HALF_BITS-1:0]};
                 end else begin
                     state <= HOLD;
                     done <= 1'b1;
@@ -136,9 +151,9 @@ module ptk_trim_search (
                 count <= '0;
 
                 // The latest rejected trial is always the result plus one. It counted below
-                // 2048, so eleven bits hold it.
+                // the target, so HALF_BITS + 1 bits hold it.
                 if (!slow) begin
-                    upper_count <= count[10:0];
+                    upper_count <= count[HALF_BITS:0];
                     upper_seen <= 1'b1;
                 end
 
