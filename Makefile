@@ -82,6 +82,12 @@ layout-png: build/gds/ptk_core.gds build/gds/padtick.gds
 	@KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT_PYTHON) layout/ptk_core.py picture build/gds/ptk_core.gds doc/ptk_core_layout.png
 	@KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT_PYTHON) layout/ptk_core.py picture build/gds/padtick.gds doc/padtick_layout.png
 
+# the extracted leaves and macro (Magic, capacitance only) in build/extracted, as the benches get them
+.PHONY: extract
+extract: gds
+	signoff extract --out build/signoff/extract.leaves signoff/padtick.toml ptk_core ptk_osc
+	signoff extract --out build/signoff/extract.macro signoff/padtick_macro.toml padtick
+
 # LU.b and the wide-line metal spacing, measured on the drawn leaves and the macro
 rules: gds | $(READY)
 	$(PYTHON) layout/rules.py build/gds/ptk_core.gds ptk_core
@@ -121,8 +127,13 @@ model-codes:
 model-plots:
 	$(PYTHON) -m padtick.model_records plots
 
+# the behavioural model's periods at typical, from the grid
+.PHONY: behav-table
+behav-table:
+	$(PYTHON) -m padtick.behav table
+
 model-records: model-grid model-mismatch model-record
-	$(MAKE) model-codes model-plots
+	$(MAKE) model-codes model-plots behav-table
 
 # the datasheet's enable waveform, from one run of the enable bench at tt, 27 C, 1.2 V
 .PHONY: enable-plot
@@ -140,3 +151,10 @@ logic: $(READY)
 
 flow:
 	bash flow/run.sh
+
+# the 64-cycle trim search co-simulated on the extracted leaves, half an hour, into doc/
+.PHONY: trim-cosim
+COSIM_OUT := build/signoff/trim_cosim.full
+trim-cosim: gds | $(READY)
+	-signoff sim --out $(COSIM_OUT) signoff/padtick.toml trim_cosim --corner tt --at temp=27 --at vdd=1.2 --at window=64 --samples 0
+	$(PYTHON) -m padtick.cosim --record $(COSIM_OUT)/spec/trim_cosim/tt_*window*

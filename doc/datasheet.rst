@@ -61,6 +61,43 @@ starved 2 to 1 with a long deciding NMOS, so it switches cleanly near the ring's
 and a restoring stage and a driver follow. The restoring stage is a NAND with RDY from the core,
 so OUT is low while RDY is low, and one PMOS holds OSC high while RDY is low.
 
+Modes
+-----
+
+The macro has two steady modes, enabled and standby, and three ways into the enabled one. Each
+start runs the same sequence (Enable and start-up below), so OUT stays low until the loop has
+settled and its first pulse is a full one. The figures are at tt, 27 C, 1.2 V, or over every
+corner at 0 and 70 C and 1.14 and 1.26 V where a range is given, on the extracted leaves, from
+the sign-off run named under Results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Entered by
+     - OUT
+     - Figure
+   * - Enabled
+     - EN high on a settled rail
+     - 32.768 kHz at the trimmed code, duty 49.0 to 52.0%
+     - 281.0 nA at the trimmed code, 284.9 nA at code 16 (core 129.1 nA, oscillator 155.5 nA)
+   * - Standby
+     - EN low
+     - Low within about 20 ns of EN's fall, with no rising edge after it
+     - 2.77 nA, at most 39.3 nA (ff_hot, 70 C, 1.26 V)
+   * - Power-up
+     - The rail ramping up in 100 us with EN high
+     - Low, then the first full-swing edge
+     - 202 to 326 us from the ramp's start
+   * - Enable
+     - EN rising on a settled rail
+     - Low, then the first full-swing edge
+     - 135 to 255 us from EN
+   * - Dip
+     - The rail held at 0.5 V for 2 ms with EN high, then back
+     - Stops with the rail, then the first full-swing edge after its return
+     - 157 us (ff_hot) and 180 us (ss_cold) from the rail's return
+
 Enable and start-up
 -------------------
 
@@ -516,26 +553,124 @@ frequency error against 32.768 kHz.
 The model bench (``model`` in signoff/padtick.toml) characterises the blocks at the sign-off
 corner, gives the largest step between adjacent codes (trim_step) and compares the model at
 code 16 with one whole-oscillator transient on the extracted leaves (model_agreement). Three
-records take too long for CI. Each is a make target that writes a generated table. The records
-below were made on release 1's netlists (cells and layout at commit 830987c). The rail segment's
-gate has changed since, so they describe release 1's core and are not yet made again on this one:
+records take too long for CI. Each is a make target that writes a generated table in doc/:
 
 * ``make model-grid``, doc/model_grid.txt: every process at 0, 27 and 70 C and 1.14, 1.2 and
-  1.26 V, all 32 codes. All 45 points ran; the largest code step is 3.54 to 3.87% and the
-  ring's slope 0.99 to 1.02.
-* ``make model-record``, doc/model_record.txt: the model against whole-oscillator transients on
-  the extracted core at the drift bench's fifteen points of every corner, at the code the model
-  picks at 27 C and 1.2 V. The worst disagreement is 0.125% (tt), 0.096% (ss_cold), 0.099%
-  (ff_hot), 0.059% (sf) and 0.069% (fs).
+  1.26 V with its sign-off corner's passives, IOSC and f at all 32 codes, and at each point the
+  best code with its error, the largest code step and the ring's slope d ln f / d ln I.
 * ``make model-mismatch``, doc/model_mismatch.txt: 300 fixed-seed mismatch samples at tt, 27 C,
-  1.2 V, all of which ran. IOSC's sigma is 1.955% and the ring's 0.944% at a fixed current; in
-  quadrature they give 2.171% for the untrimmed frequency, and the samples themselves 2.104%.
-  The worst trimmed error is 1.207% (seed 14).
+  1.2 V, each with the core at every code and the oscillator at the nominal code-16 current.
+* ``make model-record``, doc/model_record.txt: the model against whole-oscillator transients at
+  the drift bench's fifteen points of every corner, at the code the model picks at 27 C and
+  1.2 V.
 
-The records run the blocks under the project's own ngspice header (padtick/spice.py), which
-leaves ngspice's reltol at its default where the sign-off header sets 1e-4. IOSC at code 16 at
-tt read 65.06 nA in the records against 65.00 nA in release 1's sign-off model bench (commit
-c929718).
+``make model-codes`` then writes the logic bench's code table (tests/cases/model_codes.txt) from
+the grid and the first 30 samples, and ``make model-plots`` draws the two plots below. All three
+records ran on build/model/cells.spice, which ``make build/model/cells.spice`` copies from a
+``signoff sim`` run of the model bench at tt. It holds ptk_core and ptk_osc, both extracted by
+Magic from the drawn leaves (sha1 49a7eb35e3). The first line of each table names that netlist
+and the commit of cells and layout, 026b91a. Every deck of the records (the core's operating
+points at every code, the ring transients and the whole-oscillator transients) runs under the
+sign-off simulator options (method=gear reltol=1e-4), which padtick/spice.py reads from
+signoff/padtick.toml, as the model bench does. At tt, 27 C and 1.2 V the grid's block runs
+therefore give the bench's own figures: IOSC at code 16 is 64.406 nA and f at code 16 is
+33528.9 Hz, against 64.41 nA and 33528.89 Hz in ``signoff sim`` of the model bench on the
+working tree of commit 48494b1.
+
+The figures below are read from those three tables. All 45 grid points ran. The largest code
+step over the grid is 3.845% (ff, 27 C, 1.26 V), and the ring's slope at code 16 lies between
+0.992 and 1.022. At every point the best code lands within 1.18% of 32.768 kHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - f at code 16, 27 C, 1.2 V
+     - Best code at 27 C, 1.2 V
+     - Best codes over the grid
+     - Largest error at the best code
+     - Largest code step
+   * - tt
+     - 33.529 kHz
+     - 15
+     - 14 to 15
+     - 1.173% (70 C, 1.14 V)
+     - 3.701%
+   * - ss
+     - 29.109 kHz
+     - 22
+     - 20 to 22
+     - 0.973% (27 C, 1.2 V)
+     - 3.627%
+   * - ff
+     - 37.041 kHz
+     - 11
+     - 10 to 11
+     - 1.116% (27 C, 1.14 V)
+     - 3.845%
+   * - sf
+     - 34.799 kHz
+     - 13
+     - 12 to 14
+     - 1.177% (70 C, 1.2 V)
+     - 3.655%
+   * - fs
+     - 31.906 kHz
+     - 17
+     - 17 to 18
+     - 0.937% (70 C, 1.14 V)
+     - 3.827%
+
+All 300 mismatch samples ran. IOSC at code 16 has a sigma of 2.308% and the oscillator 0.963% at
+a fixed current. Through the ring's slope of 1.0007 they give 2.502% for the untrimmed frequency
+at code 16 in quadrature, and the samples themselves give 2.452%. The worst error after picking
+each sample's best code is 1.235% (seed 242).
+
+All 75 whole-oscillator transients of the record ran, as did the model at each of their points.
+The model and the extracted oscillator agree within 0.095% everywhere, and the worst point is
+ss_cold at 27 C and 1.2 V (33086.8 Hz modelled against 33055.4 Hz extracted). Over each corner's
+fifteen points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Largest error, model
+     - Largest error, extracted
+     - Worst agreement
+   * - tt
+     - 15
+     - 1.246%
+     - 1.214%
+     - 0.069%
+   * - ss_cold
+     - 22
+     - 3.496%
+     - 3.480%
+     - 0.095%
+   * - ff_hot
+     - 11
+     - 1.596%
+     - 1.582%
+     - 0.058%
+   * - sf
+     - 13
+     - 2.530%
+     - 2.576%
+     - 0.067%
+   * - fs
+     - 17
+     - 1.384%
+     - 1.382%
+     - 0.052%
+
+Against release 1's records (commit 830987c, extracted core with the schematic ring and buffer),
+the spread between processes has narrowed, from 27.09 to 39.44 kHz at code 16 at 27 C and 1.2 V
+to 29.11 to 37.04 kHz, so the model's code moved from 25 to 22 at ss and from 9 to 11 at ff, and
+the worst disagreement with transistors fell from 0.125% (tt) to 0.095%. IOSC's mismatch sigma
+rose from 1.955% to 2.308%, which takes the untrimmed sigma from 2.171% to 2.502% and the worst
+trimmed error from 1.207% (seed 14) to 1.235%.
 
 .. image:: model_temperature.png
    :width: 80%
@@ -543,9 +678,10 @@ c929718).
 .. image:: model_codes.png
    :width: 80%
 
-Frequency against temperature at 1.2 V at the code the model picks at 27 C (model lines,
-extracted-core points from the record), and frequency against code at 27 C and 1.2 V at each
-process with that corner's passives (model, from the grid), both of release 1's core.
+Frequency against temperature at 1.2 V at the code the model picks at 27 C (model lines, points
+from the whole-oscillator transients of the record on both extracted leaves), and frequency
+against code at 27 C and 1.2 V at each process with that corner's passives (model, from the
+grid).
 
 Layout and area
 ---------------

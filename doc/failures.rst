@@ -364,3 +364,26 @@ The clock tree's root drove sixteen leaf buffers
    leaf buffers against the Liberty fanout limit of eight, and the flow bench counted one
    violation. At 50 um the tree has a buffer at each branch point (21 buffers, three deep) and
    the routed block has no violation.
+
+Trim search on transistors
+--------------------------
+
+Figures in this section come from runs of padtick/cosim.py with an 8-cycle window at tt, 27 C,
+1.2 V on the extracted leaves, on the working tree of commit 48494b1.
+
+Time reversal at every new code
+   With d_cosim's default output delay of 1 ns, the shim printed "Error: time reversal in
+   Icarus Shim VPI" two or three times at each window's end, and the run was refused on it.
+   Icarus runs up to the time point that ngspice proposes. When the code changes inside that
+   step, d_cosim cuts the step back to the change, but Icarus can't go back, so ngspice then
+   solves points up to 50 ns behind the logic's time. The logic's outputs now leave 1 us after
+   Icarus sets them, longer than the 100 ns step ceiling, so d_cosim always sends them from the
+   step they fall in and never cuts one back. The trim pins then see each code 1 us late, which
+   the search's two settling cycles (61 us) cover.
+
+First window counted code 16 fast
+   ngspice's operating point takes d_cosim's outputs at zero, so the oscillator starts at code
+   0 and reset puts code 16 on the pins at 1 ns. With the start pulse 16 reference cycles after
+   that, the first window counted 249 at code 16, while a transient at code 16 gives
+   33524.8 Hz, or 250.2 counts, and one count of quantisation reaches only 249.2. The bench now
+   starts the search after 64 reference cycles (61 us), and the same window counts 250.

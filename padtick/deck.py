@@ -136,7 +136,7 @@ cload out 0 30f
 .ic v(xdut.xosc.osc)=0 v(xdut.xosc.n1)={{vdd}} v(xdut.xosc.n2)=0 v(xdut.xosc.n3)={{vdd}}
 + v(xdut.xosc.n4)=0 v(xdut.xosc.n5)={{vdd}} v(xdut.xosc.n6)=0
 
-.option method=gear reltol=1e-4
+.option {spice.options()}
 
 .control
 set num_threads=1

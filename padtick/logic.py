@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "tests/cases/model_codes.txt"
 DESIGN = ROOT / "rtl/ptk_trim_search.sv"
 SEARCH_BENCH = ROOT / "rtl/tb_ptk_trim_search.sv"
+MACRO_MODEL = ROOT / "rtl/padtick_behav.sv"
 RESET_BENCH = ROOT / "rtl/tb_ptk_trim_search_reset.sv"
 
 TARGET_HZ = 32768.0
@@ -159,7 +160,8 @@ def simulate(sources, folder, name, plusargs=()):
 
     image = folder / f"{name}.vvp"
     compile_run = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(image), str(timescale), *map(str, sources)],
+        ["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(image), str(timescale),
+         *map(str, sources)],
         capture_output=True, text=True)
     if compile_run.returncode != 0:
         raise LogicError(f"iverilog failed:\n{compile_run.stdout}{compile_run.stderr}")
@@ -179,7 +181,7 @@ def bench(folder, table=None, best=model.best_code):
         raise LogicError(f"the table holds a case named as a directed one: {directed.keys() & cases.keys()}")
     cases.update(directed)
     inputs = write_cases(Path(folder).resolve() / "cases.txt", cases, best)
-    text = simulate([DESIGN, SEARCH_BENCH], folder, "search",
+    text = simulate([DESIGN, MACRO_MODEL, SEARCH_BENCH], folder, "search",
                     [f"+cases={inputs}", f"+seed={SEED}"])
     for line in text.splitlines():
         if line.startswith(("case ", "fail ", "error")) and not line.endswith(" pass"):

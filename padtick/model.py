@@ -145,6 +145,8 @@ crdy rdy 0 10f
 vsense iosc diode 0
 {load_diode("diode")}
 
+.option {spice.options()}
+
 .control
 {chr(10).join(steps)}
 .endc
@@ -176,7 +178,7 @@ cload out 0 30f
 .ic v(xdut.osc)=0 v(xdut.n1)={{vdd}} v(xdut.n2)=0 v(xdut.n3)={{vdd}}
 + v(xdut.n4)=0 v(xdut.n5)={{vdd}} v(xdut.n6)=0
 
-.option method=gear reltol=1e-4
+.option {spice.options()}
 
 .control
 save v(out) v(vdd) i(vsup)
@@ -216,6 +218,8 @@ xstarve drain iosc 0 0 sg13_lv_nmos w=2u l=10u
 vdrain half drain 0
 vhalf half 0 dc {{vdd / 2}}
 hsense sense 0 vdrain 1
+
+.option {spice.options()}
 
 .control
 op

@@ -1,5 +1,6 @@
 """Running ngspice on the kit, one thread a run, one folder a run."""
 
+import functools
 import os
 import re
 import subprocess
@@ -12,6 +13,7 @@ OSDI = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
 ROOT = Path(__file__).resolve().parent.parent
 
 LIMITS = ROOT / "signoff/padtick.limits.toml"
+CONFIG = ROOT / "signoff/padtick.toml"
 
 
 def corners(path=LIMITS):
@@ -29,6 +31,17 @@ ERROR = re.compile(r"^\s*(error\b|fatal\b)|Timestep too small|simulation\(s\) ab
 
 class SimulationError(RuntimeError):
     pass
+
+
+@functools.cache
+def options(path=CONFIG):
+    """The simulator options of the sign-off configuration, read once a process."""
+    with open(path, "rb") as file:
+        table = tomllib.load(file)
+    try:
+        return table["spice"]["options"]
+    except KeyError:
+        raise SimulationError(f"{path}: no [spice] options") from None
 
 
 def header(process="tt", temp=27, vdd=1.2, res="typ", cap="typ", seed=None):

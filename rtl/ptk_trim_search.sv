@@ -24,8 +24,8 @@ module ptk_trim_search #(
     localparam int HALF_BITS = $clog2(TARGET_COUNT) - 1;
     // the count saturates at eight times the target, a code far below 1/8 of 32.768 kHz
     localparam int WIDTH = HALF_BITS + 4;
-    // edges of a window, and of the weighing's HALF_BITS cycles
-    localparam int EDGE_BITS = $clog2(WINDOW) + 1;
+    // edges of a window, and of the weighing's HALF_BITS cycles, which outnumber a short window's
+    localparam int EDGE_BITS = ($clog2(WINDOW) > $clog2(HALF_BITS) ? $clog2(WINDOW) : $clog2(HALF_BITS)) + 1;
     localparam int PRODUCT_BITS = WIDTH + HALF_BITS;
 
     localparam logic [WIDTH-1:0] TARGET = TARGET_COUNT;

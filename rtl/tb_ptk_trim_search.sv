@@ -1,5 +1,6 @@
 `timescale 1ns / 1fs
-// Self-checking testbench of ptk_trim_search around the model's frequency table
+// Self-checking testbench of ptk_trim_search around the model's frequency table, on the
+// macro's behavioural model
 
 module tb_ptk_trim_search;
 
@@ -11,12 +12,14 @@ module tb_ptk_trim_search;
     localparam real JITTER = 1.0e-3;
     localparam real SEARCH_LIMIT = 200.0e6;
     localparam int HOLD_CYCLES = 4500;
+    // reference cycles to wait for the model's first edge, 1 ms against its 185 us
+    localparam int START_CYCLES = 1049;
     localparam logic [4:0] MID_CODE = 5'd16;
 
     logic       clk_ref = 1'b0;
     logic       rst_n;
     logic       start = 1'b0;
-    logic       osc = 1'b0;
+    wire        osc;
     logic [4:0] trim;
     logic       done;
 
@@ -51,29 +54,31 @@ module tb_ptk_trim_search;
         forever #(REF_PERIOD / 2.0) clk_ref = ~clk_ref;
     end
 
-    // behavioural oscillator
-    // The period of each cycle is taken at its rising edge from the code then on trim, with
-    // Gaussian period jitter.
-    real period;
+    // oscillator
+    // The macro's model takes each cycle's period at its rising edge from the code then on trim,
+    // with Gaussian period jitter. Every case loads its periods into the model.
+    wire vdd = 1'b1;
+    wire vss = 1'b0;
+    logic running = 1'b0;
 
-    initial begin
-        wait (table_ready);
-        #(periods[MID_CODE] * fraction());
-        forever begin
-            if ($isunknown(trim)) begin
-                $display("error: trim unknown at %.0f ns", $realtime);
-                failures = failures + 1;
-                period = periods[MID_CODE];
-            end else begin
-                period = periods[trim];
-            end
-            period = period * (1.0 + JITTER * $dist_normal(seed, 0, 1000000) / 1.0e6);
-            osc = 1'b1;
-            #(period / 2.0);
-            osc = 1'b0;
-            #(period / 2.0);
+    padtick #(.JITTER(JITTER)) oscillator (
+        .VDD(vdd),
+        .VSS(vss),
+        .EN(1'b1),
+        .TRIM4(trim[4]),
+        .TRIM3(trim[3]),
+        .TRIM2(trim[2]),
+        .TRIM1(trim[1]),
+        .TRIM0(trim[0]),
+        .OUT(osc)
+    );
+
+    // The model gives x for an unknown code, which the search would take as a level.
+    always @(osc)
+        if (running && $isunknown(osc)) begin
+            $display("error: oscillator unknown with trim %b at %.0f ns", trim, $realtime);
+            failures = failures + 1;
         end
-    end
 
     always @(posedge done)
         done_rises = done_rises + 1;
@@ -95,6 +100,7 @@ module tb_ptk_trim_search;
                 $display("error: case %0s has no period for code %0d", name, i);
                 $finish;
             end
+            oscillator.periods[i] = periods[i];
         end
         return 1;
     endfunction
@@ -189,6 +195,13 @@ module tb_ptk_trim_search;
 
         repeat (8) @(negedge clk_ref);
         rst_n = 1'b1;
+        for (int cycle = 0; cycle < START_CYCLES && osc !== 1'b1; cycle = cycle + 1)
+            @(negedge clk_ref);
+        if (osc !== 1'b1) begin
+            $display("error: no oscillator edge in %0d reference cycles", START_CYCLES);
+            $finish;
+        end
+        running = 1'b1;
         repeat (4) @(negedge clk_ref);
 
         do

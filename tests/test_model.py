@@ -1,9 +1,10 @@
 import math
+import tomllib
 
 import numpy as np
 import pytest
 
-from padtick import model, spice
+from padtick import deck, model, spice
 
 TARGET = 32768.0
 
@@ -224,3 +225,24 @@ def test_ring_deck_holds_ring_and_buffer_enabled():
     assert named["RDY"] == "rdy" and named["IOSC"] == "iosc"
     assert "rrdy vdd rdy 1k" in text.splitlines()
     assert text.count(".nodeset v(iosc)=0.2 ") == 1
+
+
+# simulator options
+
+@pytest.mark.parametrize("build", [
+    lambda: model.core_deck("header.spice", "cells.spice", 1.2),
+    lambda: model.ring_deck("header.spice", "cells.spice", 60e-9, 200e-6, 100e-9),
+    lambda: model.noise_deck("header.spice", "cells.spice", 1.2),
+    lambda: deck.oscillator("header.spice", "cells.spice", 16, 200e-6),
+])
+def test_decks_run_under_the_signoff_options(build):
+    with open(spice.ROOT / "signoff/padtick.toml", "rb") as file:
+        options = tomllib.load(file)["spice"]["options"]
+    assert f".option {options}" in build().splitlines()
+
+
+def test_a_configuration_without_options_is_refused(tmp_path):
+    path = tmp_path / "bare.toml"
+    path.write_text('include = "signoff/padtick.limits.toml"\n')
+    with pytest.raises(spice.SimulationError, match="no \\[spice\\] options"):
+        spice.options(path)

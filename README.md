@@ -165,7 +165,8 @@ Other targets, outside CI:
 | `make model-record` | Writes doc/model_record.txt: the model against the extracted core at the drift points of every corner |
 | `make model-mismatch` | Writes doc/model_mismatch.txt: 300 fixed-seed mismatch samples at tt |
 | `make model-codes`, `make model-plots` | Write the logic bench's table tests/cases/model_codes.txt and the model plots in doc/ from the records |
-| `make model-records` | All five above in order, hours |
+| `make behav-table` | Writes the behavioural model's periods at tt, 27 C, 1.2 V, rtl/padtick_behav_table.svh, from doc/model_grid.txt |
+| `make model-records` | All six above in order, hours |
 
 The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
@@ -177,8 +178,8 @@ failed stands in signoff/pending, which CI prints.
 |---|---|
 | cells/ | One hand-written SPICE file a block, and the top cells/padtick.spice |
 | benches/ | Plain ngspice decks: osc, osc_alone (the oscillator cell on a bench current), startup, core_start, standby, enable, restart, dip and current (supply by block) |
-| padtick/ | Python: measurement (measure.py, startup.py, enable.py, blocks.py), the trim, drift, enable and restart command benches, the model (model.py) with its bench and records, the logic's Icarus benches (logic.py), the enable plot, ngspice runner |
-| rtl/ | The trim-search logic in SystemVerilog and its two Icarus benches |
+| padtick/ | Python: measurement (measure.py, startup.py, enable.py, blocks.py), the trim, drift, enable and restart command benches, the model (model.py) with its bench and records, the logic's Icarus benches (logic.py), the behavioural model's table and bench (behav.py), the enable plot, ngspice runner |
+| rtl/ | The trim-search logic in SystemVerilog and its two Icarus benches, the macro's behavioural model (padtick_behav.sv, with its generated period table) and its Icarus bench |
 | flow/ | The logic's flow script with its configuration, constraints and timing script |
 | layout/ | The layout scripts of the core, the oscillator and the macro (with its LEF), and our own LU.b and wide-metal spacing check |
 | design/ | gm/ID, triode-stack, supply-slope and delay tables, the crossings script, with their generated summaries |
