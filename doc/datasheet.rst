@@ -18,12 +18,16 @@ figure comes from:
   joining wires are in the whole macro's extraction, on which macro_startup is judged;
 * model: padtick/model.py, whose parameters come from block simulations of those same netlists
   at the row's corner;
-* RTL: rtl/ptk_trim_search.sv in Icarus Verilog;
+* RTL: rtl/ptk_trim_search.sv, or the behavioural model rtl/padtick_behav.sv, in Icarus
+  Verilog;
+* RTL and extracted: the trim-search logic in Icarus inside ngspice (d_cosim), on the trim pins
+  and OUT of the extracted leaves;
 * layout: the trim-search logic placed and routed by the kit's stock OpenROAD flow.
 
-The currents quoted in the text come from design/bias_checks.py and design/delay.py, and the
-model's long records from the make targets named in The model. Figures under Enable and
-start-up come from the same sign-off run as the Results.
+The currents quoted in the text come from design/bias_checks.py and design/delay.py, the
+model's long records and the full trim search on transistors from the make targets named in
+The model and Trimming at test. Figures under Modes and Enable and start-up come from the same
+sign-off run as the Results.
 
 How it works
 ------------
@@ -295,6 +299,43 @@ that saturates, as from a stopped oscillator, ends its window as a slow code. Th
 start on clk_ref, so start has no synchroniser. The code found is then written to the part's trim
 pins or fuses.
 
+The window is a parameter of the logic (WINDOW, 64 oscillator cycles by default), and the count on
+target is 32 WINDOW. We check the logic against the oscillator on transistors by running it in
+Icarus inside ngspice through d_cosim, with its trim outputs on the TRIM pins of the whole
+oscillator (extracted leaves, tt, 27 C, 1.2 V) and OUT, through a threshold at half the rail,
+on its oscillator input. The reference clock, reset and start come from the Verilog testbench
+(rtl/tb_ptk_trim_cosim.sv), and the same bench then runs short transients at the held code and
+its two neighbours. The full 64-cycle search takes 12.7 ms of simulated time and 24 minutes
+of one thread (``make trim-cosim`` on commit 22de81d), so that target runs it outside CI and writes
+doc/trim_search_cosim.txt and the plot below. CI runs the same logic with an 8-cycle window (the
+trim_cosim bench, about 2 ms and 5 minutes), whose count of 256 resolves two counts to 0.78%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search
+     - Code and count of each window
+     - Held
+   * - 64 cycles (2048 on target)
+     - 16/2000, 8/2446, 12/2200, 14/2094, 15/2045, 14/2095
+     - 15, done at 12.72 ms
+   * - 8 cycles (256 on target)
+     - 16/250, 8/306, 12/275, 14/262, 15/256, 15/255
+     - 15, done at 1.95 ms
+
+Both searches hold code 15, the code that the trim bench picks at the same point (32.797 kHz,
+0.088% high). Codes 14 and 16 lie 2.27% and 2.31% away, so no neighbour comes near it. In the
+64-cycle search the SAR pass ends on code 14, and the last window weighs it against code 15's
+count and moves the result up. Its counts read 0.03 to 0.09% fast against the transients (one or
+two counts in 2048, within the search's two-count resolution); the cause has not been looked
+into.
+
+.. image:: trim_search_cosim.png
+   :width: 80%
+
+Code tried and count of each window of the 64-cycle search on transistors, with the held code
+starred (``make trim-cosim`` on commit 22de81d).
+
 Pins
 ----
 
@@ -348,42 +389,86 @@ The trim-search logic:
      - out
      - High while the code found is held
 
+Behavioural model
+-----------------
+
+rtl/padtick_behav.sv is the macro's view for the hub's digital simulation. It is behavioural
+SystemVerilog, not synthesisable, and its module is padtick with the macro's pins in the order
+of cells/padtick.spice, so it drops into the integrator's netlist in place of the macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - In the model
+   * - VDD, VSS
+     - inout
+     - Must be 1 and 0; anything else gives OUT x
+   * - EN
+     - in
+     - High runs, low holds OUT low; x gives OUT x
+   * - TRIM4 to TRIM0
+     - in
+     - The code, read at each rising edge of OUT; x gives OUT x until it is known again
+   * - OUT
+     - out
+     - 50% duty at the period of the code
+
+With EN high the first rising edge of OUT comes 185 us after EN (ENABLE_DELAY), the enable
+bench's figure at tt, 27 C, 1.2 V, code 16 (Enable and start-up). The model takes the same delay
+at every code and after the supplies come up, where the real macro takes 135 to 255 us after EN
+and 202 to 326 us after a supply ramp over the corners. OUT falls at once when EN falls, and an EN pulse shorter than the delay gives no edge.
+The period at each code is the model's at tt, 27 C, 1.2 V, from rtl/padtick_behav_table.svh, which
+``make behav-table`` generates from doc/model_grid.txt (The model). A new code takes effect at the
+next period, where the real ring's current follows the code smoothly. JITTER (relative
+period sigma, 0 by default) and SEED add Gaussian period jitter, and a testbench can write its
+own table into ``periods[code]`` (ns), which the logic bench does for each of its cases.
+
+Its bench (rtl/tb_padtick_behav.sv, ``behav`` in signoff/padtick.toml) measures the period at all
+32 codes against the model's table, read afresh from doc/model_grid.txt so that a stale include
+fails, and checks the enable delay, OUT low and without rising edges while EN is low, and OUT x
+with a supply off.
+
 Views
 -----
 
-The integrator builds every view from the sources with ``make gds`` and signoff. GDS, LEF and
-extracted netlists are build outputs and are not kept in the repository.
+The integrator builds every view from the sources. GDS, LEF and extracted netlists are build
+outputs and are not kept in the repository.
 
 .. list-table::
    :header-rows: 1
 
    * - View
      - Where
-     - Made by
+     - Make target
    * - SPICE schematic
      - cells/padtick.spice, which includes cells/ptk_core.spice and cells/ptk_osc.spice with
-       their blocks
-     - Hand-written, one block a file
+       their blocks, hand-written, one block a file
+     - Sources; ``make osc`` simulates the whole oscillator at typical
    * - GDS
-     - build/gds/ptk_core.gds, build/gds/ptk_osc.gds, build/gds/padtick.gds
-     - ``make gds``: layout/ptk_core.py and layout/ptk_osc.py (kit PCells under KLayout's
-       Python, assembly with gdstk), then layout/padtick.py
+     - build/gds/ptk_core.gds, ptk_osc.gds and padtick.gds, from layout/ptk_core.py,
+       layout/ptk_osc.py (kit PCells under KLayout's Python, assembly with gdstk) and
+       layout/padtick.py
+     - ``make gds``
    * - LEF abstract
-     - build/lef/padtick.lef
-     - layout/padtick.py, from the macro's own geometry
+     - build/lef/padtick.lef, from the macro's own geometry in layout/padtick.py
+     - ``make gds``
    * - Extracted netlists
-     - build/extracted/ptk_core.spice, ptk_osc.spice, padtick.spice
-     - ``signoff extract signoff/padtick_macro.toml padtick`` (and likewise for each leaf's
-       configuration): Magic, capacitance only, with the schematic's net names
+     - build/extracted/ptk_core.spice, ptk_osc.spice and padtick.spice (Magic, capacitance only,
+       with the schematic's net names, as the benches get them)
+     - ``make extract``
    * - Frequency model
-     - padtick/model.py
-     - f(code, T, V) from block simulations at a corner (The model)
+     - padtick/model.py, f(code, T, V) from block simulations at a corner, with its records in
+       doc/ (The model)
+     - ``make model-records``
    * - RTL
-     - rtl/ptk_trim_search.sv
-     - The trim-search logic, synthesisable SystemVerilog
-
-A behavioural view of the macro for the hub's digital simulation (EN, TRIM, OUT) is not built
-yet; signoff/pending lists it.
+     - rtl/ptk_trim_search.sv, the trim-search logic in synthesisable SystemVerilog, with its
+       Icarus benches and its routed block from the kit's stock OpenROAD flow
+     - ``make logic``, ``make flow``, ``make trim-cosim``
+   * - Behavioural model
+     - rtl/padtick_behav.sv with its generated period table rtl/padtick_behav_table.svh
+     - ``make behav-table``
 
 Results
 -------
@@ -773,14 +858,17 @@ sign-off run above). Its slacks are hold-limited: setup slack is 761 ns at the s
 Open items
 ----------
 
-Every row of the specification and every row of our own is met, on both leaves extracted.
-signoff/pending, which CI prints, lists what release 2 has not built yet: the trim search on
-transistors and the macro's behavioural view. The model's long records above are release 1's
-and are to be made again on the present core and oscillator. Of the enable mode's targets, the
+Every row of the specification and every row of our own is met, on both leaves extracted, and
+every part of release 2 is built. Of the enable mode's targets, the
 first edge within 300 us of EN (255 us at worst) and the 40% shortest pulse (44.1%) are met; the
 1 nA standby current at tt (2.77 nA) and the 250 nA enabled current (284.9 nA) are not, and
 both stand in signoff/pending as targets of our own. RDY's delay is judged after EN
 (enable_ready); after power-up and after a dip it is not measured.
+
+The trim search on transistors is co-simulated at tt, 27 C, 1.2 V only, once with the full
+window outside CI and once with the 8-cycle window in CI. The behavioural model carries the
+typical table and one enable delay, so it gives neither the corners' frequencies nor the
+power-up delay.
 
 The rows of signoff/padtick.toml simulate the two extracted leaves joined at the top cell's
 nets, without the macro's joining wires and rings. Those are in the whole macro's extraction,

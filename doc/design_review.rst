@@ -181,10 +181,15 @@ limit was eased. The rows whose cover is not built yet stand in signoff/pending 
      - A transistor co-simulation of the whole 396-cycle trim search (12.1 ms) costs about 27
        minutes of one thread, and with long EN pulses at five corners CI outgrows its time.
      - medium
-     - The full search is a make target whose result is recorded in doc/. CI runs the same logic
-       with an 8-cycle window (a module parameter, 64 by default) at tt; the EN pulses are 1 us,
-       30 us and 1 ms, at tt, ss_cold and ff_hot only.
-     - To be covered by CI's wall and CPU time and the recorded full search; not built yet.
+     - The full search is a make target (``make trim-cosim``) whose result is recorded in
+       doc/trim_search_cosim.txt. CI runs the same logic with an 8-cycle window (WINDOW, a module
+       parameter, 64 by default) at tt in the trim_cosim bench, with the reference clock inside
+       Icarus so that its edges never cut ngspice's step; the EN pulses are 1 us, 30 us and
+       1 ms, at tt, ss_cold and ff_hot only.
+     - The recorded full search (``make trim-cosim`` on commit 22de81d, 24 min 1 s of one
+       thread, code 15 held, as the trim bench picks) and the trim_cosim rows in CI (the 8-cycle
+       bench took 4 min 35 s of one thread in signoff sim on the working tree of commit 48494b1).
+       CI's wall and CPU time are under Results in the datasheet.
    * - R5
      - X is re-armed only by EN, and EN follows the always-on rail. In a dip below the loop's
        headroom (about 0.6 V) EN stays high and X stays near the dipped rail plus a junction,

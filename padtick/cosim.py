@@ -163,11 +163,7 @@ acount [out] [counted] counter
 
 * The operating point takes the logic's outputs at zero, code 0, and reset puts code 16 on the
 * pins after the first microsecond.
-.nodeset v(xdut.xcore.pb)={{vdd - 0.3}} v(xdut.iosc)=0.2 v(xdut.xosc.vbp)={{vdd - 0.45}}
-+ v(xdut.xcore.xbias.x)={{vdd}} v(xdut.xcore.xbias.d)={{vdd}}
-.ic v(xdut.xosc.osc)=0 v(xdut.xosc.n1)={{vdd}} v(xdut.xosc.n2)=0 v(xdut.xosc.n3)={{vdd}}
-+ v(xdut.xosc.n4)=0 v(xdut.xosc.n5)={{vdd}} v(xdut.xosc.n6)=0
-
+{deck.LIVE_START}
 .option {spice.options()}
 
 .control

@@ -96,6 +96,14 @@ def core_names(text, netlist):
     return re.sub(r"(xcore\.)xbias\.(\w+)", r"\1xbias_\2", text)
 
 
+# bias near its live level with the kick off and RDY high, ring at alternate rails with one edge
+LIVE_START = """.nodeset v(xdut.xcore.pb)={vdd - 0.3} v(xdut.iosc)=0.2 v(xdut.xosc.vbp)={vdd - 0.45}
++ v(xdut.xcore.xbias.x)={vdd} v(xdut.xcore.xbias.d)={vdd}
+.ic v(xdut.xosc.osc)=0 v(xdut.xosc.n1)={vdd} v(xdut.xosc.n2)=0 v(xdut.xosc.n3)={vdd}
++ v(xdut.xosc.n4)=0 v(xdut.xosc.n5)={vdd} v(xdut.xosc.n6)=0
+"""
+
+
 def oscillator(header, netlist, code, stop, top=None, step=STEPS[0]):
     """A whole deck for one run. With no netlist the top file is included with its leaves."""
     if not 0 <= code <= 31:
@@ -131,11 +139,7 @@ cload out 0 30f
 
 * bias near its live level with the kick off and RDY high, ring started from alternate rails with
 * one edge, as in the osc bench
-.nodeset v(xdut.xcore.pb)={{vdd - 0.3}} v(xdut.iosc)=0.2 v(xdut.xosc.vbp)={{vdd - 0.45}}
-+ v(xdut.xcore.xbias.x)={{vdd}} v(xdut.xcore.xbias.d)={{vdd}}
-.ic v(xdut.xosc.osc)=0 v(xdut.xosc.n1)={{vdd}} v(xdut.xosc.n2)=0 v(xdut.xosc.n3)={{vdd}}
-+ v(xdut.xosc.n4)=0 v(xdut.xosc.n5)={{vdd}} v(xdut.xosc.n6)=0
-
+{LIVE_START}
 .option {spice.options()}
 
 .control

@@ -1,5 +1,5 @@
 """Long records of the model: the full grid, 300 mismatch samples, the drift points against the
-extracted core, the logic bench's code table and the datasheet plots."""
+extracted leaves, the logic bench's code table and the datasheet plots."""
 
 import argparse
 import hashlib
@@ -203,7 +203,7 @@ def mismatch():
     print(f"wrote {MISMATCH}")
 
 
-# the drift points against the extracted core, every corner
+# the drift points against the extracted leaves, every corner
 
 def record_point(job):
     corner, settings, temp, vdd, code = job
@@ -356,7 +356,7 @@ def plots():
     axes.axhline(32.768, color="grey", linewidth=0.8)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("frequency (kHz)")
-    axes.set_title("1.2 V, code chosen at 27 C: model (lines), extracted core (points)", fontsize=9)
+    axes.set_title("1.2 V, code chosen at 27 C: model (lines), extracted leaves (points)", fontsize=9)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()

@@ -159,14 +159,16 @@ Other targets, outside CI:
 | `make enable-plot` | Runs the enable bench once at tt, 27 C, 1.2 V and writes doc/enable.png (EN, RDY and OUT) |
 | `make crossings` | Runs core_start and osc once at the crossings of the ranges and writes doc/crossings.rst |
 | `make tables` | Remakes the gm/ID, triode-stack, delay, bias-check and supply-slope tables in design/, minutes each |
-| `make logic` | Runs the trim-search logic's bench around the model's table and its reset test in Icarus |
+| `make logic` | Runs the trim-search logic's bench around the model's table (its oscillator the macro's behavioural model) and its reset test in Icarus |
 | `make flow` | Takes the trim-search logic through the kit's stock OpenROAD flow, about 6 minutes, and prints its slacks and violations |
 | `make model-grid` | Writes doc/model_grid.txt: the model at every process, 0, 27 and 70 C, 1.14, 1.2 and 1.26 V, all 32 codes |
 | `make model-record` | Writes doc/model_record.txt: the model against the extracted core at the drift points of every corner |
 | `make model-mismatch` | Writes doc/model_mismatch.txt: 300 fixed-seed mismatch samples at tt |
 | `make model-codes`, `make model-plots` | Write the logic bench's table tests/cases/model_codes.txt and the model plots in doc/ from the records |
 | `make behav-table` | Writes the behavioural model's periods at tt, 27 C, 1.2 V, rtl/padtick_behav_table.svh, from doc/model_grid.txt |
-| `make model-records` | All six above in order, hours |
+| `make model-records` | All six above in order, about 40 minutes on four workers |
+| `make trim-cosim` | Runs the 64-cycle trim search in Icarus against the whole oscillator on the extracted leaves (d_cosim, tt, 27 C, 1.2 V), about 25 minutes of one thread, and writes doc/trim_search_cosim.txt and its plot |
+| `make extract` | Writes the extracted leaves and macro, build/extracted/ptk_core.spice, ptk_osc.spice and padtick.spice |
 
 The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
@@ -178,8 +180,8 @@ failed stands in signoff/pending, which CI prints.
 |---|---|
 | cells/ | One hand-written SPICE file a block, and the top cells/padtick.spice |
 | benches/ | Plain ngspice decks: osc, osc_alone (the oscillator cell on a bench current), startup, core_start, standby, enable, restart, dip and current (supply by block) |
-| padtick/ | Python: measurement (measure.py, startup.py, enable.py, blocks.py), the trim, drift, enable and restart command benches, the model (model.py) with its bench and records, the logic's Icarus benches (logic.py), the behavioural model's table and bench (behav.py), the enable plot, ngspice runner |
-| rtl/ | The trim-search logic in SystemVerilog and its two Icarus benches, the macro's behavioural model (padtick_behav.sv, with its generated period table) and its Icarus bench |
+| padtick/ | Python: measurement (measure.py, startup.py, enable.py, blocks.py), the trim, drift, enable and restart command benches, the model (model.py) with its bench and records, the logic's Icarus benches (logic.py), the trim search co-simulated on transistors (cosim.py), the behavioural model's table and bench (behav.py), the enable plot, ngspice runner |
+| rtl/ | The trim-search logic in SystemVerilog, its two Icarus benches and its testbench inside ngspice (tb_ptk_trim_cosim.sv), the macro's behavioural model (padtick_behav.sv, with its generated period table) and its Icarus bench |
 | flow/ | The logic's flow script with its configuration, constraints and timing script |
 | layout/ | The layout scripts of the core, the oscillator and the macro (with its LEF), and our own LU.b and wide-metal spacing check |
 | design/ | gm/ID, triode-stack, supply-slope and delay tables, the crossings script, with their generated summaries |
