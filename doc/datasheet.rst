@@ -299,14 +299,14 @@ that saturates, as from a stopped oscillator, ends its window as a slow code. Th
 start on clk_ref, so start has no synchroniser. The code found is then written to the part's trim
 pins or fuses.
 
-The window is a parameter of the logic (WINDOW, 64 oscillator cycles by default), and the count on
-target is 32 WINDOW. We check the logic against the oscillator on transistors by running it in
-Icarus inside ngspice through d_cosim, with its trim outputs on the TRIM pins of the whole
-oscillator (extracted leaves, tt, 27 C, 1.2 V) and OUT, through a threshold at half the rail,
-on its oscillator input. The reference clock, reset and start come from the Verilog testbench
+The window is a parameter of the logic (WINDOW, 64 oscillator cycles by default), and the count
+on target is 32 WINDOW. We check the logic against the oscillator on transistors by running it
+in Icarus inside ngspice through d_cosim, with its trim outputs on the TRIM pins of the whole
+oscillator (extracted leaves, tt, 27 C, 1.2 V) and OUT, through a threshold at half the rail, on
+its oscillator input. The reference clock, reset and start come from the Verilog testbench
 (rtl/tb_ptk_trim_cosim.sv), and the same bench then runs short transients at the held code and
-its two neighbours. The full 64-cycle search takes 12.7 ms of simulated time and 24 minutes
-of one thread (``make trim-cosim`` on commit 22de81d), so that target runs it outside CI and writes
+its two neighbours. The full 64-cycle search takes 12.7 ms of simulated time and 24 minutes of
+one thread (``make trim-cosim`` on commit 22de81d), so that target runs it outside CI and writes
 doc/trim_search_cosim.txt and the plot below. CI runs the same logic with an 8-cycle window (the
 trim_cosim bench, about 2 ms and 5 minutes), whose count of 256 resolves two counts to 0.78%.
 
@@ -418,12 +418,13 @@ of cells/padtick.spice, so it drops into the integrator's netlist in place of th
 With EN high the first rising edge of OUT comes 185 us after EN (ENABLE_DELAY), the enable
 bench's figure at tt, 27 C, 1.2 V, code 16 (Enable and start-up). The model takes the same delay
 at every code and after the supplies come up, where the real macro takes 135 to 255 us after EN
-and 202 to 326 us after a supply ramp over the corners. OUT falls at once when EN falls, and an EN pulse shorter than the delay gives no edge.
-The period at each code is the model's at tt, 27 C, 1.2 V, from rtl/padtick_behav_table.svh, which
-``make behav-table`` generates from doc/model_grid.txt (The model). A new code takes effect at the
-next period, where the real ring's current follows the code smoothly. JITTER (relative
-period sigma, 0 by default) and SEED add Gaussian period jitter, and a testbench can write its
-own table into ``periods[code]`` (ns), which the logic bench does for each of its cases.
+and 202 to 326 us after a supply ramp over the corners. OUT falls at once when EN falls, and an
+EN pulse shorter than the delay gives no edge. The period at each code is the model's at tt, 27
+C, 1.2 V, from rtl/padtick_behav_table.svh, which ``make behav-table`` generates from
+doc/model_grid.txt (The model). A new code takes effect at the next period, where the real
+ring's current follows the code smoothly. JITTER (relative period sigma, 0 by default) and SEED
+add Gaussian period jitter, and a testbench can write its own table into ``periods[code]`` (ns),
+which the logic bench does for each of its cases.
 
 Its bench (rtl/tb_padtick_behav.sv, ``behav`` in signoff/padtick.toml) measures the period at all
 32 codes against the model's table, read afresh from doc/model_grid.txt so that a stale include
@@ -474,12 +475,13 @@ Results
 -------
 
 The figures below come from CI's ``make test`` (``signoff run -j 8`` on signoff/ptk_core.toml,
-signoff/ptk_osc.toml, signoff/padtick_macro.toml and signoff/padtick.toml) on commit 026b91a, on a
-clean clone with an empty HOME, on this machine's 8 cores. Every figure of the run on commit
-02bd55d, which other notes name, is the same in it but osc_alone_duty, whose bench current went
-from 64.5 to 64.4 nA. The two drawn leaves, the drawn macro and the whole oscillator are SIGNOFF
-PASS, and every row of the specification is met on both leaves extracted. The enable mode's own
-rows are under Enable and start-up.
+signoff/ptk_osc.toml, signoff/padtick_macro.toml and signoff/padtick.toml) on commit f935da1, on a
+clean clone with an empty HOME, on this machine's 8 cores. It took 35 min 22 s of wall time and
+3 h 39 min of CPU time (user and system). Every analog figure is the same as in the run on commit
+026b91a, which earlier notes name, because no cell or layout has changed since. The two drawn
+leaves, the drawn macro and the whole oscillator are SIGNOFF PASS, and every row of the
+specification is met on both leaves extracted. The enable mode's own rows are under Enable and
+start-up.
 
 .. list-table::
    :header-rows: 1
@@ -564,7 +566,8 @@ rows are under Enable and start-up.
      - 0.063% (0.012% at tt)
      - ss_cold
      - model and extracted
-   * - logic_bench: failed checks of the search around the model's table
+   * - logic_bench: failed checks of the search around the model's table, on the behavioural
+       model
      - 0
      - 0 of 81 cases (75 from the model's records, 6 directed), no tie
      - 
@@ -589,6 +592,27 @@ rows are under Enable and start-up.
      - 0
      - 
      - layout
+   * - trim_cosim_done: the search in Icarus on the whole oscillator, 8-cycle window, tt, 27 C,
+       1.2 V
+     - done
+     - done at 1.95 ms, code 15 held (the trim bench's code)
+     - tt
+     - RTL and extracted
+   * - trim_cosim_error: error at the held code, by a transient
+     - at most 2.5%
+     - 0.088%
+     - tt
+     - RTL and extracted
+   * - trim_cosim_neighbour: held code's error less the better neighbour's
+     - at most 0.78 points
+     - -2.18 points (codes 14 and 16 at 2.27% and 2.31%)
+     - tt
+     - RTL and extracted
+   * - behav_failures: failed checks of the behavioural model
+     - 0
+     - 0 of 119 checks over 32 codes
+     - 
+     - RTL
 
 The drawn core alone has no DRC error in the kit's KLayout deck, matches its schematic in LVS
 (202 devices, 10 ports) and starts (core_start) in 176 to 449 us at tt, ss_cold and ff_hot over

@@ -32,12 +32,11 @@ started again, through a start-up kick limited to about the loop current.
 ## Results
 
 The figures below come from CI's `make test` (`signoff run -j 8` on signoff/ptk_core.toml,
-signoff/ptk_osc.toml, signoff/padtick_macro.toml and signoff/padtick.toml) on commit 026b91a, on a
-clean clone with an empty HOME, on this machine's 8 cores. The run on commit 02bd55d, which other
-notes name, gave the same figures but osc_alone_duty (bench current 64.5 nA there, 64.4 nA here).
-The two drawn leaves, the drawn macro and the whole oscillator are SIGNOFF PASS, every row of the
-specification is met with both leaves extracted, and so is every row of our own. signoff/pending
-lists what release 2 has not built yet and two targets of our own.
+signoff/ptk_osc.toml, signoff/padtick_macro.toml and signoff/padtick.toml) on commit f935da1, on a
+clean clone with an empty HOME, on this machine's 8 cores. Every analog figure is the same as in
+the run on commit 026b91a, which earlier notes name. The two drawn leaves, the drawn macro and the
+whole oscillator are SIGNOFF PASS, every row of the specification is met with both leaves
+extracted, and so is every row of our own. signoff/pending lists two targets of our own.
 
 | Row | Limit | Result | Worst at | From |
 |---|---|---|---|---|
@@ -56,11 +55,15 @@ lists what release 2 has not built yet and two targets of our own.
 | startup: first full-swing edge after a 100 us ramp | at most 1000 us | 326 us (202 to 326 us) | ss_cold, 0 C, 1.14 V | extracted |
 | bias_start: core alone, IOSC within 10% of its live level | at most 1000 us | 449 us (176 to 449 us) | ss_cold, 70 C, 1.14 V | extracted |
 | model_agreement: model against the whole oscillator, code 16, 27 C, 1.2 V | at most 1.5% | 0.063% (0.012% at tt) | ss_cold | model and extracted |
-| logic_bench: failed checks of the search around the model's table | 0 | 0 of 81 cases (75 from the model's records, 6 directed), no tie |  | RTL |
+| logic_bench: failed checks of the search around the model's table, on the behavioural model | 0 | 0 of 81 cases (75 from the model's records, 6 directed), no tie |  | RTL |
 | logic_reset: outputs unknown after reset | 0 | 0 in 333 samples |  | RTL |
 | logic_slack_slow: worst slack, 5% derate | at least 0 ns | 0.460 ns (hold; setup 761 ns) | slow, 1.08 V, 125 C | layout |
 | logic_slack_fast: worst slack, 5% derate | at least 0 ns | 0.193 ns (hold; setup 762 ns) | fast, 1.32 V, -40 C | layout |
 | logic_routed: routing, antenna, slew, capacitance, fanout and kit DRC violations | 0 | 0 |  | layout |
+| trim_cosim_done: the search in Icarus on the whole oscillator, 8-cycle window, tt, 27 C, 1.2 V | done | done at 1.95 ms, code 15 held (the trim bench's code) | tt | RTL and extracted |
+| trim_cosim_error: error at the held code, by a transient | at most 2.5% | 0.088% | tt | RTL and extracted |
+| trim_cosim_neighbour: held code's error less the better neighbour's | at most 0.78 points | -2.18 points (codes 14 and 16 at 2.27% and 2.31%) | tt | RTL and extracted |
+| behav_failures: failed checks of the macro's behavioural model | 0 | 0 of 119 checks over 32 codes |  | RTL |
 
 Rows of our own for the enable mode (signoff/padtick.toml), same run, every corner at 0 and 70 C
 and 1.14 and 1.26 V unless named:
@@ -83,7 +86,9 @@ and 1.14 and 1.26 V unless named:
 From: extracted is the drawn core and the drawn oscillator, each extracted by Magic (capacitance
 only) and joined as the top cell joins them; model is padtick/model.py with its
 parameters from block simulations of those netlists at the row's corner; RTL is the trim-search
-logic in Icarus Verilog; layout is that logic routed by the kit's stock OpenROAD flow.
+logic or the macro's behavioural model in Icarus Verilog; RTL and extracted is the logic in Icarus
+inside ngspice (d_cosim) on the extracted leaves; layout is that logic routed by the kit's stock
+OpenROAD flow.
 
 Release 1 missed the supply_sensitivity stretch row at ss_cold (60.4 %/V; 2.3 to 23.4 %/V at the
 other corners, sign-off runs on commits c2b16b0 and c929718), because the rail segment's gate sat
@@ -123,14 +128,18 @@ targets, the 300 us first edge and the 40% shortest pulse are met; 1 nA in stand
 
 The period jitter is an estimate from .noise, not a row: 0.057% rms of the period at mid code
 (model bench at tt in the CI run above). The Padtick datasheet, in its section The model, gives
-the model's long records: the grid of every process, temperature, supply and code, the model
-against the extracted core at every drift point, and 300 mismatch samples. Those records, and
-the plot below, were made on release 1's core and are not yet made again on this one.
+the model's long records, made again on both extracted leaves under the sign-off options: the
+grid of every process, temperature, supply and code, the model against the extracted leaves at
+every drift point (worst disagreement 0.095%, ss_cold), and 300 mismatch samples. Its section
+Trimming at test gives the trim search on transistors: the logic in Icarus, reading OUT of the
+whole oscillator on the extracted leaves through ngspice's d_cosim, holds code 15, the trim
+bench's code, with the 64-cycle window (`make trim-cosim`, doc/trim_search_cosim.txt) as with
+CI's 8-cycle one. Its section Behavioural model describes rtl/padtick_behav.sv, the macro's view
+for the hub's digital simulation, which also clocks the logic bench.
 
-The whole CI run took 36 min 1 s of wall time and 3 h 54 min of CPU time (user and system) on
-commit 026b91a (36 min 30 s and 3 h 52 min on commit 02bd55d). The two new configurations (the oscillator alone and the macro's start-up at
-twelve points) and the drawn oscillator in every bench added about 20 minutes of CPU time to the
-3 h 32 min of commit d4e5592, where the ring and buffer were schematic.
+The whole CI run took 35 min 22 s of wall time and 3 h 39 min of CPU time (user 13096 s and
+system 63 s) on commit f935da1, against 36 min 1 s and 3 h 54 min on commit 026b91a. The
+co-simulated search adds one run of about 5 minutes of one thread (4 min 35 s in signoff sim).
 
 ![Frequency against temperature at the trimmed code](doc/model_temperature.png)
 
