@@ -83,7 +83,7 @@ the sign-off run named under Results.
      - Figure
    * - Enabled
      - EN high on a settled rail
-     - 32.768 kHz at the trimmed code, duty 49.0 to 52.0%
+     - 32.768 kHz at the trimmed code, duty 49.0 to 52.0% (code 16, every corner)
      - 281.0 nA at the trimmed code, 284.9 nA at code 16 (core 129.1 nA, oscillator 155.5 nA)
    * - Standby
      - EN low
@@ -308,7 +308,10 @@ its oscillator input. The reference clock, reset and start come from the Verilog
 its two neighbours. The full 64-cycle search takes 12.7 ms of simulated time and 24 minutes of
 one thread (``make trim-cosim`` on commit 22de81d), so that target runs it outside CI and writes
 doc/trim_search_cosim.txt and the plot below. CI runs the same logic with an 8-cycle window (the
-trim_cosim bench, about 2 ms and 5 minutes), whose count of 256 resolves two counts to 0.78%.
+trim_cosim bench, 1.95 ms of simulated time and 4 min 35 s of one thread in ``signoff sim`` on
+the working tree of commit 48494b1), whose count of 256 resolves two counts to 0.78%. The 8-cycle
+figures below are from the sign-off run under Results, the 64-cycle ones from ``make
+trim-cosim`` on commit 22de81d, and both give the same transients at codes 14 to 16.
 
 .. list-table::
    :header-rows: 1
@@ -324,7 +327,7 @@ trim_cosim bench, about 2 ms and 5 minutes), whose count of 256 resolves two cou
      - 15, done at 1.95 ms
 
 Both searches hold code 15, the code that the trim bench picks at the same point (32.797 kHz,
-0.088% high). Codes 14 and 16 lie 2.27% and 2.31% away, so no neighbour comes near it. In the
+0.088% high, trim bench in the sign-off run under Results). Codes 14 and 16 lie 2.27% and 2.31% away, so no neighbour comes near it. In the
 64-cycle search the SAR pass ends on code 14, and the last window weighs it against code 15's
 count and moves the result up. Its counts read 0.03 to 0.09% fast against the transients (one or
 two counts in 2048, within the search's two-count resolution); the cause has not been looked

@@ -139,7 +139,8 @@ for the hub's digital simulation, which also clocks the logic bench.
 
 The whole CI run took 35 min 22 s of wall time and 3 h 39 min of CPU time (user 13096 s and
 system 63 s) on commit f935da1, against 36 min 1 s and 3 h 54 min on commit 026b91a. The
-co-simulated search adds one run of about 5 minutes of one thread (4 min 35 s in signoff sim).
+co-simulated search adds one run of about 5 minutes of one thread (4 min 35 s in signoff sim on
+the working tree of commit 48494b1).
 
 ![Frequency against temperature at the trimmed code](doc/model_temperature.png)
 
@@ -175,7 +176,7 @@ Other targets, outside CI:
 | `make model-mismatch` | Writes doc/model_mismatch.txt: 300 fixed-seed mismatch samples at tt |
 | `make model-codes`, `make model-plots` | Write the logic bench's table tests/cases/model_codes.txt and the model plots in doc/ from the records |
 | `make behav-table` | Writes the behavioural model's periods at tt, 27 C, 1.2 V, rtl/padtick_behav_table.svh, from doc/model_grid.txt |
-| `make model-records` | All six above in order, about 40 minutes on four workers |
+| `make model-records` | All six above in order, about 40 minutes on four workers (38 min 28 s for the three records on the working tree of commit 48494b1) |
 | `make trim-cosim` | Runs the 64-cycle trim search in Icarus against the whole oscillator on the extracted leaves (d_cosim, tt, 27 C, 1.2 V), about 25 minutes of one thread, and writes doc/trim_search_cosim.txt and its plot |
 | `make extract` | Writes the extracted leaves and macro, build/extracted/ptk_core.spice, ptk_osc.spice and padtick.spice |
 
