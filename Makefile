@@ -45,6 +45,7 @@ tables: $(READY)
 	$(PYTHON) design/delay.py
 	$(PYTHON) design/bias_checks.py
 	$(PYTHON) design/supply.py
+	$(PYTHON) design/leakage.py
 
 # each block's shortest bench at the crossings of the ranges, once, outside CI
 crossings: $(READY)
@@ -158,3 +159,8 @@ COSIM_OUT := build/signoff/trim_cosim.full
 trim-cosim: gds | $(READY)
 	-signoff sim --out $(COSIM_OUT) signoff/padtick.toml trim_cosim --corner tt --at temp=27 --at vdd=1.2 --at window=64 --samples 0
 	$(PYTHON) -m padtick.cosim --record $(COSIM_OUT)/spec/trim_cosim/tt_*window*
+
+# every corner from -40 to 125 C after the 27 C trim, on the extracted leaves, into doc/
+.PHONY: range
+range: $(MODEL_NETLIST)
+	$(PYTHON) -m padtick.range_record

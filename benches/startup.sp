@@ -21,12 +21,13 @@ cload out 0 30f
 * The first edge comes 200 to 320 us after the ramp starts on the schematic, and the pulses are
 * judged over the 20 cycles that follow it, so the run stops at checkpoints. Each is set where
 * the edges seen so far predict the 21st rising edge after the ramp, and the record ends there.
-* With fewer than 21 edges by 2 ms the record is written as it is, and the measure fails. A run
+* With fewer than 21 edges by 2 ms the record is written as it is. The measure then fails, or,
+* with no edge at all, gives the record's end as a lower bound that fails every start-up row. A run
 * stopped on a time step too small makes no more progress, so the loop ends there as well. The
 * 50 ns step ceiling avoids the time step too small that 100 ns met now and then at the supply
 * node.
 .control
-save v(out) v(vdd) v(xdut.iosc)
+save v(out) v(vdd) v(xdut.iosc) v(xdut.rdy)
 let checkpoint = 400u
 stop when time > $&checkpoint
 tran 50n 2.2m
@@ -62,7 +63,7 @@ while 1
   resume
 end
 
-write startup.raw v(out) v(vdd) v(xdut.iosc)
+write startup.raw v(out) v(vdd) v(xdut.iosc) v(xdut.rdy)
 .endc
 
 .end

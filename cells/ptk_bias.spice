@@ -179,7 +179,12 @@ xmpxg X GB XP VDD sg13_lv_pmos w=0.3u l=0.5u
 xcx X VSS cap_cmim w=10u l=10u
 
 * re-arm
-xxr X ENB VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+* Two long devices in series. A 0.3/0.5 NMOS here leaked 18 nA at ff, 125 C against the 26 nA
+* that the eight PB units feed X, and X sat 180 mV under the rail with MS barely off. These leak
+* about a tenth of the units' current there (design/leakage.py) and still empty X's 100 fF
+* well within the 1 us EN pulse of the restart bench.
+xxr_1 X ENB xr VSS sg13_lv_nmos w=0.15u l=4u
+xxr_2 xr ENB VSS VSS sg13_lv_nmos w=0.15u l=4u
 
 * power-down
 * Pulling PB to VDD stops every PB copy and the loop. NG then falls through its own diodes, so
@@ -189,9 +194,12 @@ xeni_n ENB EN VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 xpbo PB EN VDD VDD sg13_lv_pmos w=0.3u l=1u
 
 * kick released
-* Skewed to trip near VDD - |VTp| (about 0.72 V at ss_cold, 0.95 V at ff_hot), where MS is off.
+* XB is pulled down by a copy of the mirror, not by an NMOS on X, so it trips near
+* VDD - |VTp|, where MS is off, and X carries no NMOS gate. The 0.15/20 NMOS that read X before
+* tunnelled 12 to 18 nA out of X at ff, 85 to 125 C, against 14 to 26 nA of drive. The sink is
+* off while the loop is, so XB rises on any X below the trip after a dip.
 xxi_p XB X VDD VDD sg13_lv_pmos w=2u l=0.5u
-xxi_n XB X VSS VSS sg13_lv_nmos w=0.15u l=20u
+xxi_n XB NG VSS VSS sg13_lv_nmos w=0.15u l=4u
 
 * ready delay
 * Four PB units charge D into 216 fF, so RDY rises 11.5 to 24 ring stage delays after IOSC is
@@ -203,7 +211,11 @@ xmpd_2 D PB VDD VDD sg13_lv_pmos w=2u l=10u
 xmpd_3 D PB VDD VDD sg13_lv_pmos w=2u l=10u
 xmpd_4 D PB VDD VDD sg13_lv_pmos w=2u l=10u
 xcd D VSS cap_cmim w=12u l=12u
-xdr D XB VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+* The reset is two long devices in series for the same reason as the re-arm. As one 0.3/0.5
+* device its off current matched the four units at ff: D rested at 0.9 V at 85 C, so its
+* inverter drew 0.36 uA, and near VSS at 125 C, so RDY never rose.
+xdr_1 D XB dr VSS sg13_lv_nmos w=0.15u l=10u
+xdr_2 dr XB VSS VSS sg13_lv_nmos w=0.15u l=10u
 xdi_p DB D VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 xdi_n DB D VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 

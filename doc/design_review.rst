@@ -207,3 +207,72 @@ limit was eased. The rows whose cover is not built yet stand in signoff/pending 
        1 us pulse (sign-off run on commit 02bd55d). Simulated at 0.5 V the loop does not
        stop: it keeps 4% of its live current at ss_cold and 22% at ff_hot, so the dip bench
        sees no stopped loop.
+
+Release 3
+---------
+
+The plan's release-3 part (margin past the specification's range, the energy a cycle, the
+integrator's views) had one more reading against the specification, the landed netlists and
+the datasheet, by reading and arithmetic. The leakage margin (R3-1, and R3-3 and R3-5 as far as
+they bear on it) is built; the energy (R3-3's supply rows) and the views (R3-2, R3-4) are not
+yet, and their rows are not written yet either.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - Nothing senses the loop's current. A keeper that latches X or D to the rail would carry
+       them up with the rail after a dip that stops the loop, the kick would stay off and the
+       loop would regenerate from picoamps for milliseconds. The 0.5 V dip cannot show it.
+     - high
+     - No keeper and no latch. X and D are still fed only by PB copies, so they can stay up
+       only while the loop carries current. Their margin comes from the devices that leak
+       against those copies (design/leakage.py): the re-arm is two 0.15/4 NMOS in series, the
+       ready reset two 0.15/10, and X's sense inverter pulls XB down through a 0.15/4 copy of
+       the mirror on NG instead of an NMOS on X, whose gate tunnelled 9 to 18 nA out of X at
+       ff, 85 to 125 C. At ff, 125 C X and D sit 6 and 7 mV under the rail, against 180 mV
+       and 10 mV (RDY never rose) with release 2's devices. The sense's sink is off whenever
+       the loop is, so after a dip any X under the trip sets XB and resets D.
+     - dip_deep, dip_deep_pulse and dip_deep_ready (2 ms at 0.3 V, EN high) at ss_cold and
+       ff_hot; startup_hot at ff_hot and tt; fault_ready (the ready reset drawn as one
+       0.3/0.5 device again), which startup_hot catches (no edge in 2000 us at ff_hot, 125 C,
+       1.26 V in signoff sim of the patched copy). At 0.3 V IOSC falls 147 mV at ss_cold and
+       94 mV at ff_hot, short of the bench's 150 mV, so dip_deep_ready has no stopped loop to
+       judge; the restart after the return is judged by dip_deep and dip_deep_pulse.
+   * - R3-3
+     - current_hot at 500 nA would fail on the leakage fix alone (510 to 540 nA estimated),
+       and the ff rows were judged at code 16, which ff never runs.
+     - medium
+     - Rows at the corner's trimmed code, from a trim search at 27 C, 1.2 V in the range
+       bench; current_hot at most 600 nA, target 500 nA. The energy rows of the same finding
+       (supply_tt, supply_ff_hot, current_hot at 450 nA) belong to the energy work, not built
+       yet.
+     - current_hot at ff_hot (85 C, 1.26 V, code 11), drift_range at ss_cold, sf and ff_hot.
+   * - R3-5
+     - The new rows at five corners would add 24 to 40 minutes of CPU to a CI already near 96
+       of its 120 minutes on a slower machine.
+     - medium
+     - New rows at their binding corners only (range bench at ss_cold, sf and ff_hot; the
+       deep dip at ss_cold and ff_hot; start-up at -40 and 125 C at two corners each). The
+       trim bench's 30 mismatch samples and the drift bench's searches start from the model's
+       code and its neighbours, not from codes 0 and 31. The whole range at every corner is a
+       make target, ``make range``, recorded in doc/range_record.txt.
+     - CI's wall and CPU time, under Results in the datasheet.
+   * - R3-2
+     - Power straps on TopMetal2 cannot meet the kit grid's TopMetal2 stripes.
+     - high
+     - Not built yet: TopMetal1 straps, an unobstructed TopMetal2 and the macro-grid snippet
+       belong to the integrator's views.
+     - Not covered yet.
+   * - R3-4
+     - A Liberty that writes the enabled power both as EN-high leakage and as OUT's energy
+       counts it twice.
+     - medium
+     - Not built yet: there is no Liberty view.
+     - Not covered yet.

@@ -387,3 +387,70 @@ First window counted code 16 fast
    that, the first window counted 249 at code 16, while a transient at code 16 gives
    33524.8 Hz, or 250.2 counts, and one count of quantisation reaches only 249.2. The bench now
    starts the search after 64 reference cycles (61 us), and the same window counts 250.
+
+Past the specification's range
+------------------------------
+
+The figures in this section come from design/leakage.py and from signoff sim runs of single
+benches on the schematic cells of the time, unless an entry names another run.
+
+Ready node beaten by its reset's off current
+   Release 2's reset on D was one 0.3/0.5 NMOS. At ff, 1.26 V its off current matched the four
+   PB units that charge D: 7.2 nA against 7.2 nA at 85 C, where D rested at 0.90 V and its
+   inverter drew 0.36 uA, and 14.7 nA against 13.3 nA at 125 C, where D stayed at 10 mV, RDY
+   never rose and OUT never moved. The reset is now two 0.15/10 devices in series, which leak
+   2.0 nA against 13.2 nA at ff, 125 C, and D sits 7 mV under the rail there.
+
+X held under the rail by the gate that reads it
+   At ff, 85 to 125 C X sat 150 to 180 mV under the rail. The 0.15/20 NMOS of the X sense
+   inverter tunnelled 9 nA out of X through its 3 um2 of gate, and the 0.3/0.5 re-arm device
+   leaked 18 nA at 125 C, against 14 to 26 nA from the eight PB units. Stacking the re-arm
+   alone left the gate current as the larger part (12 to 18 nA) and X 70 to 100 mV down. MS was then
+   off by less than a subthreshold swing, and the sense inverter's PMOS passed 133 nA at 125 C.
+   The re-arm became two 0.15/4 devices in series, and the sense inverter's pull-down became a
+   0.15/4 NMOS on NG, a copy of the mirror, so that X carries no NMOS gate at all. X now sits
+   6 mV under the rail at ff, 125 C.
+
+A shorter sense NMOS released RDY too early
+   A first fix kept the sense NMOS on X and shortened it to 0.15/10, and with that X sat within
+   40 mV of the rail. Its trip moved down, and RDY rose only 5.9 stage delays after IOSC was
+   back at sf, 70 C, 1.14 V, against the six of enable_ready, and the range bench's operating
+   point at ff, 70 C, 1.2 V, code 9 failed to converge. The sense on NG
+   keeps the trip near VDD - |VTp| and gives 7.6 stage delays at that point on the schematic.
+
+Kick switch on a floating chain
+   A PMOS in the kick path, gated by RDY and later by D, cut the kick off for good once ready
+   and also stopped the limiters' gate current (3 nA at tt, 9 nA at ff, 85 C). With the whole limiter chain
+   between two off devices, the restart bench's operating point failed at ss_cold (source
+   stepping, then a time step too small at EN's fall), where release 2's cells converge. The
+   switch was left out. With X now at the rail MS leaks 0.016 nA into NG at ff, 125 C.
+
+IOSC doubles from 85 to 125 C
+   At 125 C IOSC at code 16 is 2.2 times its 27 C value at tt and ff (146 and 157 nA at 1.26 V).
+   About three quarters of the rise is junction current from the 64 drains of the pair's wide
+   side into NG: 14.3 nA at ff, 125 C against 37.7 nA through the mirror's diode. The mirror
+   copies it into PB, which raises the pair's current ratio, and the derived gate's feedback
+   adds to it. The trim base units' drains add 6 to 7 nA straight into IOSC. Three attempts on
+   the core at tt, 1.2 V, none kept:
+
+   - a PMOS cascode of four units, gate on NG, under the wide side, so that its drains sit
+     near 0.7 V: IOSC +96% at 125 C against +113%, because the junction current falls little
+     with reverse bias above 0.5 V;
+   - an NMOS junction of 64 um at NG, both ends on NG and gate on VSS, to take the same current
+     out: no change (+113.4%), since an n+ junction reverse biased by 0.25 V leaks almost
+     nothing;
+   - an off NMOS of 1/0.5 from NG to VSS: -3.1% at 85 C but +76% at 125 C, because channel
+     leakage rises more slowly than the junction's, and the ff operating point then failed.
+
+   The error at 125 C after the 27 C trim stays at 90 to 103% (drift_125, in signoff/pending).
+
+The deep dip does not stop the loop
+   A dip to 0.3 V for 2 ms leaves IOSC 147 mV below its live level at ss_cold and 94 mV at
+   ff_hot (extracted leaves), short of the 150 mV (about two decades of current) that the dip
+   bench counts as a stopped loop, so dip_deep_ready reads 0 us with no stopped loop to judge.
+   The start-up still re-arms: RDY falls as the rail returns and rises again before the first
+   edge, which comes 110 us (ff_hot) and 226 us (ss_cold) after the return, and the shortest
+   pulse over the next 20 cycles is 48% of the period. At ss_cold RDY rises
+   while IOSC is still more than 20 mV under its settled level (88 stage delays early by the
+   measure of the enable bench), because the loop climbs back slowly from the dip. Release 2's
+   ready path gave 83 stage delays early at the same point.

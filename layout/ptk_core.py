@@ -20,7 +20,8 @@ DEVICES = {
     "pull_up": ("pmos", "0.3u", "1u"),
     "sense_p": ("pmos", "2u", "0.5u"),
     "logic_n": ("nmos", "0.3u", "0.5u"),
-    "sense_n": ("nmos", "0.15u", "20u"),
+    "long_n": ("nmos", "0.15u", "4u"),
+    "reset_n": ("nmos", "0.15u", "10u"),
     "output": ("nmos", "1u", "0.5u"),
     "clamp": ("nmos", "0.3u", "1u"),
     "delay_cap": ("cmim", "12u", "12u"),
@@ -72,25 +73,27 @@ SWITCH_Y = MIRROR_Y + 2.0
 RING = (-1.7, -3.75, 251.1, LAST_TIE + 1.7)
 NWELL_BOX = (-0.8, -2.85, 250.2, NWELL_TOP)
 
-# enable logic beside the mirror: NMOS under the top tie, PMOS in a well of their own, the X
-# sense NMOS below that, and IOSC's series switch and clamp beside the trim switches
+# enable logic beside the mirror: NMOS under the top tie, PMOS in a well of their own, the
+# reset of D below that, and IOSC's series switch and clamp beside the trim switches
 # device, x, left, gate and right net
+# The re-arm of X is two long NMOS in series, joined on M1.
 LOGIC_N = [("switch", 220.0, "VSS", "EN", "ENB"), ("switch", 222.2, "VSS", "D", "DB"),
            ("switch", 224.4, "VSS", "ENB", "RDY"), ("switch", 226.0, "VSS", "DB", "RDY"),
-           ("logic_n", 229.6, "VSS", "ENB", "X"), ("logic_n", 232.4, "VSS", "XB", "D")]
+           ("long_n", 229.6, "VSS", "ENB", "xr"), ("long_n", 234.8, "xr", "ENB", "X"),
+           ("long_n", 240.4, "VSS", "NG", "XB")]
 LOGIC_P = [("logic_p", 220.0, "VDD", "EN", "ENB"), ("logic_p", 222.2, "VDD", "D", "DB"),
            ("logic_p", 224.4, "VDD", "ENB", "rdy_p"), ("logic_p", 226.0, "rdy_p", "DB", "RDY"),
            ("sense_p", 228.6, "VDD", "X", "XB"), ("pull_up", 232.0, "VDD", "EN", "PB")]
-LOGIC_NMOS_Y, LOGIC_PMOS_Y, SENSE_Y = TOP_TIE - 1.3, LOWER_TIE + 7.9, LOWER_TIE + 5.4
-SENSE_X = 219.6
-LOGIC_WELL = (217.3, SENSE_Y + 1.1, 250.0, LOGIC_PMOS_Y + 2.7)
-LOGIC_TIE_Y = SENSE_Y + 1.7
+LOGIC_NMOS_Y, LOGIC_PMOS_Y, RESET_Y = TOP_TIE - 1.3, LOWER_TIE + 7.9, LOWER_TIE + 5.4
+RESET_X, RESET_XB_X = (219.6, 230.8), 235.5
+LOGIC_WELL = (217.3, RESET_Y + 1.1, 250.0, LOGIC_PMOS_Y + 2.7)
+LOGIC_TIE_Y = RESET_Y + 1.7
 LOGIC_VDD_X = 249.3
 CLAMP_X, OUTPUT_X = (225.0, 227.4), 229.8
 
 # M3 tracks over the logic, and where each bus rises to its track
-TRACKS = {net: LOGIC_PMOS_Y + 3.0 + 0.7 * k for k, net in enumerate(["EN", "ENB", "X", "XB", "D", "DB", "RDY"])}
-RISERS = {"X": 218.0, "D": 218.5, "ENB": 219.0}
+TRACKS = {net: LOGIC_PMOS_Y + 3.0 + 0.7 * k for k, net in enumerate(["EN", "ENB", "X", "XB", "D", "DB", "RDY", "NG"])}
+RISERS = {"X": 218.0, "D": 218.5, "ENB": 219.0, "NG": MIRROR_WIRES["NG"]}
 EN_RISER = 219.5
 
 
@@ -556,6 +559,18 @@ class Core:
         for (x0, y), (x1, _) in straps.values():
             self.rect(M1, x0 - 0.08, y - 0.13, x1 + 0.08, y + 0.13)
 
+        # reset of D, two 10 um NMOS in series in a row of their own
+        # The gates share one pad, dropped to XB between the re-arm's two ENB drops above.
+        first, second = [self.place("reset_n", x, RESET_Y) for x in RESET_X]
+        self.rect(M1, first["source"] - 0.08, LOWER_TIE, first["source"] + 0.08, first["middle"])
+        self.rect(M1, first["drain"] - 0.08, first["middle"] - 0.13, second["source"] + 0.08, first["middle"] + 0.13)
+        pad = self.gate(first, clear=True)
+        self.gate(second, clear=True)
+        self.rect(M1, first["gate"][0] + 0.1, pad - 0.13, second["gate"][1] - 0.1, pad + 0.13)
+        self.drop("XB", RESET_XB_X, pad, level=TRACKS["XB"])
+        self.land(second["drain"], second["middle"], via=False)
+        terminals.append(("D", second["drain"], second["middle"]))
+
         # an NMOS and a PMOS terminal of one net in one column share a drop
         columns = []
         for net, x, y in terminals:
@@ -568,13 +583,6 @@ class Core:
         for net, xs, points in columns:
             self.drop(net, sum(xs) / len(xs), *points, level=TRACKS.get(net))
         self.label(M2, max(self.taps[("RDY", TRACKS["RDY"])]), TRACKS["RDY"], "RDY")
-
-        # X sense NMOS, 20 um long, in a row of its own
-        sense = self.place("sense_n", SENSE_X, SENSE_Y)
-        self.rect(M1, sense["source"] - 0.08, LOWER_TIE, sense["source"] + 0.08, sense["middle"])
-        self.drop("X", SENSE_X + 16.4, self.gate(sense, clear=True), level=TRACKS["X"])
-        self.land(sense["drain"], sense["middle"])
-        self.drop("XB", sense["drain"], sense["middle"], level=TRACKS["XB"])
 
         # buses up to their tracks, EN across to the divider's switch
         for net, x in RISERS.items():

@@ -10,13 +10,6 @@ import numpy as np
 
 from padtick import deck, measure, spice, startup
 
-# a cycle of the seven-stage ring is fourteen stage delays
-STAGES_PER_PERIOD = 14
-
-# IOSC is read on the ring's NMOS diode, which works in weak inversion. It counts as back within
-# 20 mV of its settled level, which is about half the settled current.
-RETURN_BAND = 0.02
-
 # IOSC this far below its live level is about two decades of current, so the loop counts as stopped
 STOP_DROP = 0.15
 
@@ -60,20 +53,6 @@ def signal_edges(time, signal, level):
     return measure.crossings(time, signal, 0.5 * level, 0.1 * level)
 
 
-def ready_delay(time, iosc, rdy, start, settled, level):
-    """Time from IOSC's first return to within RETURN_BAND of its settled level after start
-    to RDY's first rise after start. It is negative when RDY comes first."""
-    back, _ = measure.crossings(time, iosc, settled - RETURN_BAND, 0.1 * RETURN_BAND)
-    back = back[back > start]
-    if len(back) == 0:
-        raise measure.MeasureError("IOSC never comes back near its settled level")
-    ready, _ = signal_edges(time, rdy, level)
-    ready = ready[ready > start]
-    if len(ready) == 0:
-        raise measure.MeasureError("RDY never rises")
-    return ready[0] - back[0]
-
-
 def stop_figures(time, out, rising, fall, period, level):
     """Time from EN's fall until OUT is below 10% of the supply, in periods, and the count of
     rising edges after the fall. The record must run on for a period after the fall."""
@@ -107,18 +86,15 @@ def enable_figures(record, out="v(out)", supply="v(vdd)", en="v(en)", rdy="v(xdu
     period = startup.settled_period(running)
     pulse = startup.shortest_pulse(running, falling[falling < fall], period)
     settled = startup.settling(running, period)
-
-    # IOSC's settled level over the same cycles as the settled period
-    node = measure.vector(record, iosc)
-    live = measure.mean(*measure.window(time, node, running[-startup.TAIL - 1], running[-1]))
-    ready = ready_delay(time, node, measure.vector(record, rdy), start, live, level)
+    ready = startup.ready_stages(time, measure.vector(record, iosc), measure.vector(record, rdy),
+                                 running, period, start, level)
 
     periods, added = stop_figures(time, output, rising, fall, period, level)
     return {
         "edge_us": 1e6 * (edge - start),
         "pulse_pct": 100 * pulse,
         "settle_us": 1e6 * (settled - start),
-        "ready_stages": ready / (period / STAGES_PER_PERIOD),
+        "ready_stages": ready,
         "stop_periods": periods,
         "stop_edges": added,
     }
@@ -153,13 +129,16 @@ def restart_figures(record, out="v(out)", supply="v(vdd)", en="v(en)"):
     return {"edge_us": 1e6 * (edge - back)}
 
 
-def dip_figures(record, out="v(out)", supply="v(vdd)", rdy="v(xdut.rdy)", iosc="v(xdut.iosc)"):
+def dip_figures(record, cycles=0, out="v(out)", supply="v(vdd)", rdy="v(xdut.rdy)", iosc="v(xdut.iosc)"):
     """The rail dips once and returns. The loop counts as stopped while IOSC is more than
     STOP_DROP below its live level before the dip, and RDY counts as high above half the
-    rail of the moment."""
+    rail of the moment. With cycles, the pulses of that many cycles from the first rising
+    edge after the return are judged against the settled period at the record's end, and
+    RDY's rise is timed against IOSC's return from the dip."""
     time = record["time"]
     rail = measure.vector(record, supply)
     node = measure.vector(record, iosc)
+    ready = measure.vector(record, rdy)
     final = rail[-1]
     bottom = rail.min()
     if bottom > 0.9 * final:
@@ -175,14 +154,22 @@ def dip_figures(record, out="v(out)", supply="v(vdd)", rdy="v(xdut.rdy)", iosc="
         raise measure.MeasureError("the record does not start on a settled rail, so IOSC's live level is unknown")
     live = measure.mean(time[:falling[0]], node[:falling[0]])
 
-    stopped = (node < live - STOP_DROP) & (measure.vector(record, rdy) > 0.5 * rail)
-    edge = edge_after_return(time, measure.vector(record, out), rail, back)
+    stopped = (node < live - STOP_DROP) & (ready > 0.5 * rail)
+    output = measure.vector(record, out)
+    edge = edge_after_return(time, output, rail, back)
     inside = (time >= down) & (time <= back)
-    return {
+    figures = {
         "edge_us": 1e6 * (edge - back),
         "stopped_ready_us": 1e6 * np.trapezoid(stopped.astype(float), time),
         "drop_mv": 1e3 * (live - node[inside].min()),
+        "bottom_v": bottom,
     }
+    if cycles:
+        rising, falling = startup.edges(time, output, rail, back)
+        period = startup.settled_period(rising)
+        figures["pulse_pct"] = 100 * startup.shortest_pulse(rising, falling, period, cycles)
+        figures["ready_stages"] = startup.ready_stages(time, node, ready, rising, period, down, final)
+    return figures
 
 
 def standby_figures(record, current="i(vsup)"):
@@ -245,14 +232,32 @@ def run_bench(name):
     return deck.command(body)
 
 
+def whole(text):
+    """A cycle count, which signoff may hand over as 20.0."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is no number") from None
+    if value != int(value) or value < 0:
+        raise argparse.ArgumentTypeError(f"'{text}' is no whole count")
+    return int(value)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m padtick.enable", description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("raw", nargs="?", help="a bench's record; without it the bench's deck is "
                         "run in signoff's surroundings as a command bench")
+    # The dip deck's cycles parameter reaches its post script as SIGNOFF_CYCLES when a row sets it.
+    parser.add_argument("--cycles", type=whole, default=os.environ.get("SIGNOFF_CYCLES", "0"),
+                        help="dip only: cycles after the return whose pulses are judged")
     options = parser.parse_args(argv)
+    if options.cycles and options.bench != "dip":
+        parser.error("--cycles is for the dip bench only")
     if options.raw is None:
         return run_bench(options.bench)
+    if options.bench == "dip":
+        return measure.report(lambda: dip_figures(measure.read_transient(options.raw), options.cycles))
     return measure.report(lambda: BENCHES[options.bench](measure.read_transient(options.raw)))
 
 

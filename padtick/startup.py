@@ -15,6 +15,17 @@ CYCLES = 20
 # last cycles of a record that give the settled period
 TAIL = 3
 
+# The startup deck runs on to this time when fewer than 21 edges have come. A record that long with
+# no edge at all gives its end as the first edge, a lower bound that fails every start-up row.
+SILENT_SPAN = 2e-3
+
+# a cycle of the seven-stage ring is fourteen stage delays
+STAGES_PER_PERIOD = 14
+
+# IOSC is read on the ring's NMOS diode, which works in weak inversion. It counts as back within
+# 20 mV of its settled level, which is about half the settled current.
+RETURN_BAND = 0.02
+
 
 def supply_settled(time, supply, level=0.9):
     """First time the supply reaches the given share of its final value."""
@@ -116,24 +127,58 @@ def settling(rising, period, band=measure.SETTLED):
     return rising[outside[-1] + 1]
 
 
+# RDY against IOSC
+
+def ready_delay(time, iosc, rdy, start, settled, level):
+    """Time from IOSC's first return to within RETURN_BAND of its settled level after start
+    to RDY's first rise after start. It is negative when RDY comes first."""
+    back, _ = measure.crossings(time, iosc, settled - RETURN_BAND, 0.1 * RETURN_BAND)
+    back = back[back > start]
+    if len(back) == 0:
+        raise measure.MeasureError("IOSC never comes back near its settled level")
+    ready, _ = measure.crossings(time, rdy, 0.5 * level, 0.1 * level)
+    ready = ready[ready > start]
+    if len(ready) == 0:
+        raise measure.MeasureError("RDY never rises")
+    return ready[0] - back[0]
+
+
+def ready_stages(time, iosc, rdy, rising, period, start, level):
+    """ready_delay in ring stage delays, against IOSC's mean over the cycles of the settled period."""
+    settled = measure.mean(*measure.window(time, iosc, rising[-TAIL - 1], rising[-1]))
+    return ready_delay(time, iosc, rdy, start, settled, level) / (period / STAGES_PER_PERIOD)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("raw")
     parser.add_argument("--out", default="v(out)")
     parser.add_argument("--supply", default="v(vdd)")
     parser.add_argument("--bias", default="v(xdut.iosc)")
+    parser.add_argument("--ready", default="v(xdut.rdy)")
     options = parser.parse_args(argv)
     try:
         record = measure.read_transient(options.raw)
         time = record["time"]
         out = measure.vector(record, options.out)
         supply = measure.vector(record, options.supply)
-        edge = first_full_swing_edge(time, out, supply)
-        bias = bias_settled(time, measure.vector(record, options.bias))
+        iosc = measure.vector(record, options.bias)
+        rdy = measure.vector(record, options.ready)
+        try:
+            edge = first_full_swing_edge(time, out, supply)
+        except measure.MeasureError:
+            if time[-1] < SILENT_SPAN * (1 - 1e-6):
+                raise
+            print(f"no full-swing output edge in the {time[-1] * 1e6:.6g} us recorded: the figure is "
+                  f"that span, a lower bound", file=sys.stderr)
+            print(f"edge_us = {time[-1] * 1e6:.3f}")
+            return 0
+        bias = bias_settled(time, iosc)
         rising, falling = edges(time, out, supply, supply_settled(time, supply))
         period = settled_period(rising)
         pulse = shortest_pulse(rising, falling, period)
         settled = settling(rising, period)
+        ready = ready_stages(time, iosc, rdy, rising, period, time[0], supply[-1])
     except (measure.MeasureError, measure.RawFileError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -141,6 +186,7 @@ def main(argv=None):
     print(f"edge_us = {edge * 1e6:.3f}")
     print(f"pulse_pct = {pulse * 100:.2f}")
     print(f"settle_us = {settled * 1e6:.3f}")
+    print(f"ready_stages = {ready:.3f}")
     return 0
 
 

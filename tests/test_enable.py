@@ -1,3 +1,5 @@
+import argparse
+import os
 import re
 import subprocess
 import sys
@@ -7,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from padtick import enable, measure, spice
+from padtick import enable, measure, spice, startup
 
 CASES_FOLDER = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(CASES_FOLDER))
@@ -84,7 +86,7 @@ def test_ready_before_iosc_is_negative():
     iosc = np.clip((time - 10e-6) / 100e-6, 0, 1) * 0.2
     rdy = np.where(time > 80e-6, 1.2, 0.0)
     # IOSC reaches 0.18 V at 100 us, RDY rises at 80 us
-    delay = enable.ready_delay(time, iosc, rdy, 5e-6, 0.2, 1.2)
+    delay = startup.ready_delay(time, iosc, rdy, 5e-6, 0.2, 1.2)
     assert delay == pytest.approx(-20e-6, abs=0.2e-6)
 
 
@@ -177,6 +179,68 @@ def test_dip_without_edge_gives_the_span():
     assert enable.dip_figures(record)["edge_us"] == pytest.approx(1200, abs=0.01)
 
 
+# dip with the cycles after the return judged
+
+# IOSC comes back within 20 mV at 90% of its 100 us ramp after the rail is back
+IOSC_BACK = cases.DIP_BACK + 100e-6 * (1 - 0.02 / 0.2)
+
+
+def test_dip_cycles_after_the_return():
+    figures = enable.dip_figures(cases.dip_record(0.2, 300e-6, after=24), cycles=20)
+    assert figures["edge_us"] == pytest.approx(1e6 * cases.DIP_EDGE, abs=0.01)
+    assert figures["pulse_pct"] == pytest.approx(50.0, abs=0.01)
+    assert figures["bottom_v"] == pytest.approx(0.5, abs=1e-9)
+    # RDY rises 150 us after the rail's return
+    ready = cases.DIP_BACK + 150e-6 - IOSC_BACK
+    assert figures["ready_stages"] == pytest.approx(ready / STAGE, abs=0.01)
+
+
+def test_dip_ready_with_the_rail_before_iosc_is_negative():
+    # RDY stays high through a dip to 0.3 V and comes back with the rail, 0.6 V on its 10 us edge
+    record = cases.dip_record(0.2, cases.DIP_BACK + 1e-6, after=24)
+    rail = record["v(vdd)"]
+    deeper = cases.VDD - (cases.VDD - rail) * 0.9 / 0.7
+    record["v(xdut.rdy)"] = record["v(xdut.rdy)"] / rail * deeper
+    record["v(vdd)"] = deeper
+    figures = enable.dip_figures(record, cycles=20)
+    assert figures["bottom_v"] == pytest.approx(0.3, abs=1e-9)
+    ready = 2.05e-3 + 10e-6 * 0.3 / 0.9 - IOSC_BACK
+    assert ready < 0
+    assert figures["ready_stages"] == pytest.approx(ready / STAGE, abs=0.01)
+
+
+@pytest.mark.parametrize("short, share", [
+    ([(4, "high", 9e-6)], 30.0),
+    ([(12, "low", 8.4e-6)], 28.0),
+    ([(3, "high", 9e-6), (10, "low", 8.4e-6)], 28.0),
+    ([(3, "low", 8.4e-6), (10, "high", 9e-6)], 28.0),
+])
+def test_dip_shortest_pulse(short, share):
+    figures = enable.dip_figures(cases.dip_record(0.2, 300e-6, after=24, short=short), cycles=20)
+    assert figures["pulse_pct"] == pytest.approx(share, abs=0.01)
+
+
+def test_dip_pulse_after_the_judged_cycles_is_not_judged():
+    record = cases.dip_record(0.2, 300e-6, after=24, short=[(20, "high", 3e-6)])
+    assert enable.dip_figures(record, cycles=20)["pulse_pct"] == pytest.approx(50.0, abs=0.01)
+
+
+def test_dip_without_the_cycles_fails():
+    with pytest.raises(measure.MeasureError, match="needed for 20 cycles"):
+        enable.dip_figures(cases.dip_record(0.2, 300e-6, after=12), cycles=20)
+
+
+def test_dip_without_cycles_has_no_pulse_figure():
+    figures = enable.dip_figures(cases.dip_record(0.2, 300e-6, after=24))
+    assert list(figures) == ["edge_us", "stopped_ready_us", "drop_mv", "bottom_v"]
+
+
+def test_dip_bottom_follows_the_rail():
+    record = cases.dip_record(0.2, 300e-6)
+    record["v(vdd)"] = np.where(record["v(vdd)"] < 0.6, 0.3, record["v(vdd)"])
+    assert enable.dip_figures(record)["bottom_v"] == pytest.approx(0.3, abs=1e-9)
+
+
 # standby
 
 def test_standby_current():
@@ -211,7 +275,7 @@ def run_command(*arguments):
 @pytest.mark.parametrize("bench, names", [
     ("enable", ["edge_us", "pulse_pct", "settle_us", "ready_stages", "stop_periods", "stop_edges"]),
     ("restart", ["edge_us"]),
-    ("dip", ["edge_us", "stopped_ready_us", "drop_mv"]),
+    ("dip", ["edge_us", "stopped_ready_us", "drop_mv", "bottom_v"]),
     ("standby", ["current_na"]),
 ])
 def test_command_prints_figures(bench, names):
@@ -220,6 +284,30 @@ def test_command_prints_figures(bench, names):
     assert [line.split(" = ")[0] for line in done.stdout.splitlines()] == names
     values = spice.values(done.stdout)
     assert all(np.isfinite(list(values.values())))
+
+
+def test_dip_command_judges_the_cycles_given():
+    done = run_command("dip", CASES / "dip_cycles.raw", "--cycles", 20)
+    assert done.returncode == 0, done.stderr
+    values = spice.values(done.stdout)
+    assert list(values) == ["edge_us", "stopped_ready_us", "drop_mv", "bottom_v", "pulse_pct", "ready_stages"]
+    assert values["pulse_pct"] == pytest.approx(50.0, abs=0.01)
+
+
+def test_dip_command_takes_the_cycles_from_signoff():
+    environment = dict(os.environ, SIGNOFF_CYCLES="20")
+    done = subprocess.run([sys.executable, "-m", "padtick.enable", "dip", CASES / "dip.raw"],
+                          cwd=ROOT, capture_output=True, text=True, env=environment)
+    # the record holds one cycle after the return, so the pulses can't be judged
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "needed" in done.stderr
+
+
+def test_cycles_are_for_the_dip_only():
+    done = run_command("restart", CASES / "restart.raw", "--cycles", 20)
+    assert done.returncode != 0
+    assert done.stdout == ""
 
 
 def test_command_reads_the_known_answer():
@@ -326,3 +414,16 @@ def test_enable_plot_writes_a_picture(tmp_path):
 def test_enable_plot_fails_without_rdy(tmp_path):
     from padtick import enable_plot
     assert enable_plot.main([str(CASES / "standby.raw"), str(tmp_path / "standby.png")]) == 1
+
+
+# the dip's cycle count as signoff hands it over
+
+@pytest.mark.parametrize("text, count", [("20", 20), ("20.0", 20), ("0", 0)])
+def test_cycle_count_as_handed_over(text, count):
+    assert enable.whole(text) == count
+
+
+@pytest.mark.parametrize("text", ["20.5", "-1", "twenty", ""])
+def test_cycle_count_that_is_no_count_fails(text):
+    with pytest.raises(argparse.ArgumentTypeError):
+        enable.whole(text)

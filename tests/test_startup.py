@@ -128,12 +128,35 @@ def test_startup_command():
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     values = spice.values(done.stdout)
-    assert list(values) == ["bias_us", "edge_us", "pulse_pct", "settle_us"]
+    assert list(values) == ["bias_us", "edge_us", "pulse_pct", "settle_us", "ready_stages"]
     # IOSC is 4 mV short of its final level at BIAS_TAU ln(50)
     assert values["bias_us"] == pytest.approx(1e6 * cases.BIAS_TAU * np.log(50), abs=0.5)
     assert values["edge_us"] == pytest.approx(1e6 * cases.STARTUP_EDGE, abs=0.01)
     assert values["pulse_pct"] == pytest.approx(50.0, abs=0.01)
     assert values["settle_us"] == pytest.approx(1e6 * cases.STARTUP_EDGE + 36 + 33 + 31, abs=0.01)
+    # IOSC is within 20 mV of its final level at BIAS_TAU ln(10), a stage is 30 us / 14
+    ready = cases.STARTUP_READY - cases.BIAS_TAU * np.log(10)
+    assert values["ready_stages"] == pytest.approx(ready / (30e-6 / 14), abs=0.01)
+
+
+def test_startup_command_without_rdy_fails(tmp_path):
+    record = cases.startup_record()
+    del record["v(xdut.rdy)"]
+    path = tmp_path / "startup.raw"
+    path.write_bytes(cases.binary(record, "startup without RDY"))
+    done = subprocess.run([sys.executable, "-m", "padtick.startup", path], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "v(xdut.rdy)" in done.stderr
+
+
+@pytest.mark.parametrize("shift", [-1, 1])
+def test_ready_delay_either_side(shift):
+    time = np.linspace(0, 400e-6, 4001)
+    iosc = 0.2 * np.clip(time / 200e-6, 0, 1)
+    # IOSC reaches 0.18 V at 180 us
+    rdy = np.where(time > 180e-6 + shift * 40e-6, 1.2, 0.0)
+    assert startup.ready_delay(time, iosc, rdy, 0.0, 0.2, 1.2) == pytest.approx(shift * 40e-6, abs=0.2e-6)
 
 
 @pytest.mark.parametrize("name", ["startup_truncated.raw", "startup_garbled.raw", "standby.raw"])
@@ -143,3 +166,33 @@ def test_startup_command_fails(name):
     assert done.returncode != 0
     assert done.stdout == ""
     assert done.stderr.startswith("error: ")
+
+
+# a record with no edge at all
+
+def silent_record(stop):
+    time = np.linspace(0, stop, 4001)
+    supply = cases.ramp([(0, 0), (100e-6, cases.VDD)], time)
+    return {"time": time, "v(out)": np.zeros_like(time), "v(vdd)": supply,
+            "v(xdut.iosc)": np.zeros_like(time), "v(xdut.rdy)": np.zeros_like(time)}
+
+
+def run_silent(tmp_path, stop):
+    path = tmp_path / "startup.raw"
+    path.write_bytes(cases.binary(silent_record(stop), "startup with no edge"))
+    return subprocess.run([sys.executable, "-m", "padtick.startup", path], cwd=ROOT, capture_output=True, text=True)
+
+
+def test_no_edge_over_the_whole_span_gives_that_span(tmp_path):
+    done = run_silent(tmp_path, 2.05e-3)
+    assert done.returncode == 0, done.stderr
+    values = spice.values(done.stdout)
+    assert list(values) == ["edge_us"]
+    assert values["edge_us"] == pytest.approx(2050, abs=1)
+    assert "lower bound" in done.stderr
+
+
+def test_no_edge_in_a_short_record_fails(tmp_path):
+    done = run_silent(tmp_path, 1.5e-3)
+    assert done.returncode != 0
+    assert done.stdout == ""

@@ -116,6 +116,142 @@ def test_parallel_mapper():
     assert result.code == 15
 
 
+# a mismatch sample's search from the model's code
+
+@pytest.mark.parametrize("function", [proportional(33750.0), proportional(29100.0), linear(21000.0, 45000.0)])
+@pytest.mark.parametrize("offset", [-2, -1, 0, 1, 2])
+def test_sample_search_matches_the_full_search(function, offset):
+    full = Curve(function)
+    whole = trim.search(full)
+    sample = Curve(function)
+    result = trim.search(sample, start=whole.code + offset)
+    check(result, sample)
+    assert result.code == whole.code
+    assert result.span_pct is None
+    assert 0 not in sample.asked and 31 not in sample.asked
+    # three runs from the right code, one more a code away, the full search's five two away
+    assert len(full.asked) == 5
+    assert len(sample.asked) == 3 + abs(offset)
+
+
+@pytest.mark.parametrize("lower, upper, best", [
+    (0.999, 1.002, -1),
+    (0.998, 1.001, +1),
+])
+def test_sample_search_unequal_neighbours(lower, upper, best):
+    table = {code: proportional(33750.0)(code) for code in range(32)}
+    table[14] = TARGET * lower
+    table[16] = TARGET * upper
+    curve = Curve(table.__getitem__)
+    result = trim.search(curve, start=15)
+    check(result, curve)
+    assert result.code == 15 + best
+    assert curve.asked[:3] == [14, 15, 16]
+
+
+def test_sample_search_at_the_end_of_the_range():
+    curve = Curve(proportional(22000.0))
+    result = trim.search(curve, start=31)
+    check(result, curve)
+    assert result.code == 31
+    assert sorted(curve.asked) == [30, 31]
+
+
+def test_sample_search_refuses_a_start_outside_the_codes():
+    with pytest.raises(ValueError, match="outside 0 to 31"):
+        trim.search(Curve(proportional(33750.0)), start=32)
+
+
+# the model's code from its record
+
+@pytest.mark.parametrize("process, code", [("tt", 15), ("ss", 22), ("ff", 11), ("sf", 13), ("fs", 17)])
+def test_model_code_from_the_record(process, code):
+    assert trim.model_code(process) == code
+
+
+def test_model_code_at_another_point():
+    # tt at 70 C and 1.14 V has code 14 in the record, against 15 at 27 C and 1.2 V
+    assert trim.model_code("tt", temp=70, vdd=1.14) == 14
+
+
+def damaged_grid(tmp_path, change):
+    path = tmp_path / "model_grid.txt"
+    path.write_text(change(trim.GRID.read_text()))
+    return path
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("Points", "Spots"), "no Points table"),
+    (lambda text: text.replace("best_code", "bestcode", 1), "no Points table"),
+    (lambda text: text.replace("tt           27   1.20  ok ", "tt           27   1.2x  ok "), "no number"),
+    (lambda text: text.replace("tt           27   1.20  ok ", "tt           27   1.21  ok "), "0 Points rows"),
+    (lambda text: text.replace("tt           27   1.20  ok ", "tt           27   1.20  failed "), "'failed'"),
+    (lambda text: text.replace("64.406  33528.9         15", "64.406  33528.9         x5"), "no trim code"),
+    (lambda text: text.replace("64.406  33528.9         15", "64.406  33528.9         40"), "no trim code"),
+    (lambda text: text.replace("64.406  33528.9         15", "64.406  33528.9"), "fields"),
+    (lambda text: text[:text.index("tt           27   1.20")], "0 Points rows"),
+])
+def test_damaged_record_fails(tmp_path, change, message):
+    path = damaged_grid(tmp_path, change)
+    with pytest.raises(trim.GridError, match=message):
+        trim.model_code("tt", path)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(trim.GridError, match="can't be read"):
+        trim.model_code("tt", tmp_path / "absent.txt")
+
+
+class SearchBench:
+    """A stand-in for deck.Bench whose runs follow a synthetic curve."""
+    temp, vdd = 27.0, 1.2
+
+    def __init__(self, function):
+        self.function = function
+        self.codes = []
+
+    def simulate(self, code, temp, vdd, expected_hz):
+        self.codes.append(code)
+        return {"freq_hz": self.function(code), "iavg_na": 280.0 + code}
+
+
+def test_nominal_run_searches_from_the_ends():
+    bench = SearchBench(proportional(33750.0))
+    figures = trim.figures(bench, {"SIGNOFF_SEED": "", "SIGNOFF_PROCESS": "tt"})
+    assert list(figures) == ["code", "f_hz", "err_pct", "span_pct", "iavg_na"]
+    assert bench.codes[:2] == [0, 31]
+    assert figures["code"] == 15 and figures["iavg_na"] == 295.0
+
+
+def test_sample_run_searches_from_the_models_code():
+    # the curve's best code is 16, one above the model's 15 at tt
+    bench = SearchBench(proportional(33000.0))
+    figures = trim.figures(bench, {"SIGNOFF_SEED": "7", "SIGNOFF_PROCESS": "tt"})
+    assert list(figures) == ["code", "f_hz", "err_pct", "iavg_na"]
+    assert bench.codes == [14, 15, 16, 17]
+    assert figures["code"] == brute_force(proportional(33000.0)) == 16
+
+
+@pytest.mark.parametrize("environment", [{"SIGNOFF_SEED": "3"}, {"SIGNOFF_SEED": "3", "SIGNOFF_PROCESS": "xx"}])
+def test_sample_run_without_the_models_code_fails(environment):
+    bench = SearchBench(proportional(33750.0))
+    with pytest.raises(trim.GridError):
+        trim.figures(bench, environment)
+    assert bench.codes == []
+
+
+def test_sample_run_with_a_missing_record_fails(monkeypatch, tmp_path, capsys):
+    bench = SearchBench(proportional(33750.0))
+    monkeypatch.setattr(trim, "GRID", tmp_path / "absent.txt")
+    monkeypatch.setattr(deck.Bench, "from_environment", classmethod(lambda cls: bench))
+    monkeypatch.setenv("SIGNOFF_SEED", "1")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    assert deck.command(trim.figures) == 1
+    output = capsys.readouterr()
+    assert output.out == "" and "can't be read" in output.err
+    assert bench.codes == []
+
+
 # drift figures
 
 def drift_points(base=TARGET):
@@ -237,7 +373,8 @@ def test_bench_with_missing_cells_fails(module):
     (folder / "cells.spice").write_text("* no cells\n")
     done = run_bench(module, SIGNOFF_HEADER=str(folder / "header.spice"),
                      SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_DIR=str(folder / "run"),
-                     SIGNOFF_TEMP="27", SIGNOFF_VDD="1.2", SIGNOFF_CORNER="tt", SIGNOFF_SEED="0")
+                     SIGNOFF_TEMP="27", SIGNOFF_VDD="1.2", SIGNOFF_CORNER="tt",
+                     SIGNOFF_PROCESS="tt", SIGNOFF_SEED="")
     assert done.returncode == 1
     assert "ngspice failed" in done.stderr
     assert done.stdout == ""

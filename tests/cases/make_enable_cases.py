@@ -33,9 +33,10 @@ DIP_EDGE = 160e-6
 # standby
 STANDBY_NA = 2.5
 
-# startup: first rising edge after the ramp starts, and IOSC's time constant
+# startup: first rising edge after the ramp starts, IOSC's time constant and RDY's rise
 STARTUP_EDGE = 250e-6
 BIAS_TAU = 50e-6
+STARTUP_READY = 200e-6
 
 
 def grid(stop, step=0.2e-6, extra=()):
@@ -108,15 +109,19 @@ def restart_record(width):
     return {"time": time, "v(out)": out, "v(vdd)": np.full_like(time, VDD), "v(en)": en}
 
 
-def dip_record(drop, ready_falls):
+def dip_record(drop, ready_falls, after=1, short=()):
     """IOSC falls linearly by drop from 50 to 550 us and is back 100 us after the rail. RDY
     follows the rail and falls at ready_falls; it rises again 150 us after the rail is back.
-    OUT runs at the dipped rail and is held low from the rail's return to its first edge."""
-    stop = DIP_BACK + DIP_EDGE + PERIOD + 5e-6
+    OUT runs at the dipped rail and is held low from the rail's return to its first edge, then
+    runs for after periods. short: (cycle, 'high' or 'low', width) pulses after the return."""
+    highs = [PERIOD / 2] * after
+    for cycle, kind, width in short:
+        highs[cycle] = width if kind == "high" else PERIOD - width
+    again, later = cycles(DIP_BACK + DIP_EDGE, [PERIOD] * after, highs)
+    stop = again[-1] + 5e-6
     inside, inside_falls = cycles(10e-6, [60e-6] * 33)
     rising = [t for t in inside if t < 2e-3]
     falling = [t for t in inside_falls if t < 2e-3][:len(rising)]
-    again, later = cycles(DIP_BACK + DIP_EDGE, [PERIOD])
     held = [(0, 1.0), (ready_falls - EDGE / 2, 1.0), (ready_falls + EDGE / 2, 0.0),
             (DIP_BACK + 150e-6 - EDGE / 2, 0.0), (DIP_BACK + 150e-6 + EDGE / 2, 1.0)]
     time = grid(stop, extra=[t + s * EDGE / 2 for t in rising + falling + list(again) + list(later)
@@ -141,10 +146,13 @@ def startup_record(periods=PERIODS[:21]):
     """A 100 us supply ramp, OUT low until STARTUP_EDGE and IOSC rising with BIAS_TAU."""
     rising, falling = cycles(STARTUP_EDGE, periods)
     rising, falling = list(rising), list(falling)
-    time = grid(rising[-1] + 5e-6, extra=[t + s * EDGE / 2 for t in rising + falling for s in (-1, 1)])
-    return {"time": time, "v(out)": pulse_train(time, rising, falling),
-            "v(vdd)": ramp([(0, 0), (100e-6, VDD)], time),
-            "v(xdut.iosc)": IOSC_LIVE * (1 - np.exp(-time / BIAS_TAU))}
+    ready = [(0, 0), (STARTUP_READY - EDGE / 2, 0), (STARTUP_READY + EDGE / 2, VDD)]
+    time = grid(rising[-1] + 5e-6, extra=[t + s * EDGE / 2 for t in rising + falling for s in (-1, 1)]
+                + [t for t, _ in ready])
+    supply = ramp([(0, 0), (100e-6, VDD)], time)
+    return {"time": time, "v(out)": pulse_train(time, rising, falling), "v(vdd)": supply,
+            "v(xdut.iosc)": IOSC_LIVE * (1 - np.exp(-time / BIAS_TAU)),
+            "v(xdut.rdy)": np.minimum(ramp(ready, time), supply)}
 
 
 def binary(record, title):
@@ -162,6 +170,7 @@ def main(folder):
         "enable": enable_record(),
         "restart": restart_record(30e-6),
         "dip": dip_record(0.2, DIP_BACK + 1e-6),
+        "dip_cycles": dip_record(0.2, 300e-6, after=24),
         "standby": standby_record(),
         "startup": startup_record(),
     }
