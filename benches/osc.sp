@@ -39,12 +39,38 @@ cload out 0 30f
 .option method=gear reltol=1e-4
 
 * The first cycle after the kick already matches later ones within 0.01%, so measure.py skips
-* one and reads three. 260 us hold five periods at 19 kHz, below the slowest corner.
+* one and reads three. The run stops at checkpoints and ends at the first one after OUT's sixth
+* rising edge, one more than the measure needs; 260 us hold five periods at 19 kHz, below the
+* slowest corner, so a run with fewer edges ends there and the measure fails. A run stopped on
+* a time step too small makes no more progress, so the loop ends there as well.
 * With a 100 ns step ceiling a run now and then stopped on a time step too small at the supply
-* node, so this single-shot deck keeps 50 ns.
+* node, so this deck keeps 50 ns.
 .control
 save v(out) v(vdd) i(vsup)
+let checkpoint = 120u
+stop when time > $&checkpoint
 tran 50n 260u
+
+let previous = 0
+while 1
+  let n = length(time)
+  let now = time[n - 1]
+  if now le previous
+    break
+  end
+  let previous = now
+  let above = v(out) gt 0.5 * v(vdd)[n - 1]
+  let rises = (above[1, n - 1] - above[0, n - 2]) gt 0
+  let count = mean(rises) * (n - 1)
+  if (count ge 6) or (now ge 259u)
+    break
+  end
+  let checkpoint = now + 15u
+  delete all
+  stop when time > $&checkpoint
+  resume
+end
+
 write osc.raw v(out) v(vdd) i(vsup)
 .endc
 

@@ -179,12 +179,15 @@ xmpxg X GB XP VDD sg13_lv_pmos w=0.3u l=0.5u
 xcx X VSS cap_cmim w=10u l=10u
 
 * re-arm
-* Two long devices in series. A 0.3/0.5 NMOS here leaked 18 nA at ff, 125 C against the 26 nA
-* that the eight PB units feed X, and X sat 180 mV under the rail with MS barely off. These leak
-* about a tenth of the units' current there (design/leakage.py) and still empty X's 100 fF
-* well within the 1 us EN pulse of the restart bench.
-xxr_1 X ENB xr VSS sg13_lv_nmos w=0.15u l=4u
-xxr_2 xr ENB VSS VSS sg13_lv_nmos w=0.15u l=4u
+* Four minimum devices in series. A single 0.3/0.5 NMOS here leaked 18 nA at ff, 125 C against
+* the 26 nA that the eight PB units feed X, and X sat 180 mV under the rail with MS barely off.
+* The stack leaks 3.4 nA there (design/leakage.py) on the same 0.3 um2 of gate. Two 0.15/4 in
+* series leaked about as little but, on while EN is low, their 1.2 um2 of gate tunnelled about
+* 7 nA into standby at ff_hot. The stack still empties X's 100 fF within the restart bench's 1 us.
+xxr_1 X ENB xr1 VSS sg13_lv_nmos w=0.15u l=0.5u
+xxr_2 xr1 ENB xr2 VSS sg13_lv_nmos w=0.15u l=0.5u
+xxr_3 xr2 ENB xr3 VSS sg13_lv_nmos w=0.15u l=0.5u
+xxr_4 xr3 ENB VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 
 * power-down
 * Pulling PB to VDD stops every PB copy and the loop. NG then falls through its own diodes, so
@@ -197,9 +200,12 @@ xpbo PB EN VDD VDD sg13_lv_pmos w=0.3u l=1u
 * XB is pulled down by a copy of the mirror, not by an NMOS on X, so it trips near
 * VDD - |VTp|, where MS is off, and X carries no NMOS gate. The 0.15/20 NMOS that read X before
 * tunnelled 12 to 18 nA out of X at ff, 85 to 125 C, against 14 to 26 nA of drive. The sink is
-* off while the loop is, so XB rises on any X below the trip after a dip.
+* off while the loop is, so XB rises on any X below the trip after a dip. EN cuts it while
+* disabled, because NG then still sits above VSS, and the sink drew 11 nA from XB's pull-up at
+* ff_hot, 70 C, 1.26 V.
 xxi_p XB X VDD VDD sg13_lv_pmos w=2u l=0.5u
-xxi_n XB NG VSS VSS sg13_lv_nmos w=0.15u l=4u
+xxi_n XB NG xs VSS sg13_lv_nmos w=0.15u l=4u
+xxi_e xs EN VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 
 * ready delay
 * Four PB units charge D into 216 fF, so RDY rises 11.5 to 24 ring stage delays after IOSC is
@@ -211,11 +217,15 @@ xmpd_2 D PB VDD VDD sg13_lv_pmos w=2u l=10u
 xmpd_3 D PB VDD VDD sg13_lv_pmos w=2u l=10u
 xmpd_4 D PB VDD VDD sg13_lv_pmos w=2u l=10u
 xcd D VSS cap_cmim w=12u l=12u
-* The reset is two long devices in series for the same reason as the re-arm. As one 0.3/0.5
-* device its off current matched the four units at ff: D rested at 0.9 V at 85 C, so its
-* inverter drew 0.36 uA, and near VSS at 125 C, so RDY never rose.
-xdr_1 D XB dr VSS sg13_lv_nmos w=0.15u l=10u
-xdr_2 dr XB VSS VSS sg13_lv_nmos w=0.15u l=10u
+* The reset is a stack of four for the same reason as the re-arm. As one 0.3/0.5 device its off
+* current matched the four units at ff: D rested at 0.9 V at 85 C, so its inverter drew 0.36 uA,
+* and near VSS at 125 C, so RDY never rose. The stack leaks 3.5 nA against the units' 13 nA at
+* ff, 125 C, and D stays within 13 mV of the rail. Two 0.15/10 leaked 2.0 nA, but their 3 um2 of
+* gate, on while EN is low, tunnelled about 18 nA into standby at ff_hot.
+xdr_1 D XB dr1 VSS sg13_lv_nmos w=0.15u l=0.5u
+xdr_2 dr1 XB dr2 VSS sg13_lv_nmos w=0.15u l=0.5u
+xdr_3 dr2 XB dr3 VSS sg13_lv_nmos w=0.15u l=0.5u
+xdr_4 dr3 XB VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 xdi_p DB D VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 xdi_n DB D VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 

@@ -21,7 +21,6 @@ DEVICES = {
     "sense_p": ("pmos", "2u", "0.5u"),
     "logic_n": ("nmos", "0.3u", "0.5u"),
     "long_n": ("nmos", "0.15u", "4u"),
-    "reset_n": ("nmos", "0.15u", "10u"),
     "output": ("nmos", "1u", "0.5u"),
     "clamp": ("nmos", "0.3u", "1u"),
     "delay_cap": ("cmim", "12u", "12u"),
@@ -76,16 +75,20 @@ NWELL_BOX = (-0.8, -2.85, 250.2, NWELL_TOP)
 # enable logic beside the mirror: NMOS under the top tie, PMOS in a well of their own, the
 # reset of D below that, and IOSC's series switch and clamp beside the trim switches
 # device, x, left, gate and right net
-# The re-arm of X is two long NMOS in series, joined on M1.
+# Devices in series stand one STACK_STEP apart, so that each drain lies on the next source and
+# the two share their diffusion.
+STACK_STEP = 0.94
 LOGIC_N = [("switch", 220.0, "VSS", "EN", "ENB"), ("switch", 222.2, "VSS", "D", "DB"),
            ("switch", 224.4, "VSS", "ENB", "RDY"), ("switch", 226.0, "VSS", "DB", "RDY"),
-           ("long_n", 229.6, "VSS", "ENB", "xr"), ("long_n", 234.8, "xr", "ENB", "X"),
-           ("long_n", 240.4, "VSS", "NG", "XB")]
+           # re-arm of X
+           ("switch", 229.6, "VSS", "ENB", "xr3"), ("switch", 229.6 + STACK_STEP, "xr3", "ENB", "xr2"),
+           ("switch", 229.6 + 2 * STACK_STEP, "xr2", "ENB", "xr1"), ("switch", 229.6 + 3 * STACK_STEP, "xr1", "ENB", "X"),
+           ("switch", 240.4 - STACK_STEP, "VSS", "EN", "xs"), ("long_n", 240.4, "xs", "NG", "XB")]
 LOGIC_P = [("logic_p", 220.0, "VDD", "EN", "ENB"), ("logic_p", 222.2, "VDD", "D", "DB"),
            ("logic_p", 224.4, "VDD", "ENB", "rdy_p"), ("logic_p", 226.0, "rdy_p", "DB", "RDY"),
            ("sense_p", 228.6, "VDD", "X", "XB"), ("pull_up", 232.0, "VDD", "EN", "PB")]
 LOGIC_NMOS_Y, LOGIC_PMOS_Y, RESET_Y = TOP_TIE - 1.3, LOWER_TIE + 7.9, LOWER_TIE + 5.4
-RESET_X, RESET_XB_X = (219.6, 230.8), 235.5
+RESET_X, RESET_XB_X = 218.845, 220.03
 LOGIC_WELL = (217.3, RESET_Y + 1.1, 250.0, LOGIC_PMOS_Y + 2.7)
 LOGIC_TIE_Y = RESET_Y + 1.7
 LOGIC_VDD_X = 249.3
@@ -556,20 +559,24 @@ class Core:
                         straps.setdefault(net, []).append((strip, device["middle"]))
             if up:
                 self.implant(devices)
+        # A strap on shared diffusion would be one bare strip, below the M1 minimum area, so every
+        # strap is at least a land wide.
         for (x0, y), (x1, _) in straps.values():
-            self.rect(M1, x0 - 0.08, y - 0.13, x1 + 0.08, y + 0.13)
+            self.rect(M1, x0 - 0.18, y - 0.13, x1 + 0.18, y + 0.13)
 
-        # reset of D, two 10 um NMOS in series in a row of their own
-        # The gates share one pad, dropped to XB between the re-arm's two ENB drops above.
-        first, second = [self.place("reset_n", x, RESET_Y) for x in RESET_X]
+        # reset of D, four NMOS on shared diffusion in a row of their own
+        # The gates share one pad, dropped to XB between the EN drops above. D sits under the
+        # column of D's inverter gates, so it joins their drop.
+        chain = [self.place("switch", RESET_X + STACK_STEP * k, RESET_Y) for k in range(4)]
+        first, last = chain[0], chain[-1]
         self.rect(M1, first["source"] - 0.08, LOWER_TIE, first["source"] + 0.08, first["middle"])
-        self.rect(M1, first["drain"] - 0.08, first["middle"] - 0.13, second["source"] + 0.08, first["middle"] + 0.13)
-        pad = self.gate(first, clear=True)
-        self.gate(second, clear=True)
-        self.rect(M1, first["gate"][0] + 0.1, pad - 0.13, second["gate"][1] - 0.1, pad + 0.13)
-        self.drop("XB", RESET_XB_X, pad, level=TRACKS["XB"])
-        self.land(second["drain"], second["middle"], via=False)
-        terminals.append(("D", second["drain"], second["middle"]))
+        for device in chain[:-1]:
+            self.land(device["drain"], device["middle"], via=False)
+        pads = [self.gate(device, clear=True) for device in chain]
+        self.rect(M1, first["gate"][0] + 0.1, pads[0] - 0.13, last["gate"][1] - 0.1, pads[0] + 0.13)
+        self.drop("XB", RESET_XB_X, pads[0], level=TRACKS["XB"])
+        self.land(last["drain"], last["middle"], via=False)
+        terminals.append(("D", last["drain"], last["middle"]))
 
         # an NMOS and a PMOS terminal of one net in one column share a drop
         columns = []

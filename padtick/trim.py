@@ -34,8 +34,9 @@ def search(frequency, target=deck.TARGET_HZ, mapper=map, start=None):
     """Best code for the target from a callable frequency(code).
 
     Without a start, codes 0 and 31 give the span and the slope, and the code on that line is
-    tried first. With one, the search begins there and gives no span. The code is tried with
-    both neighbours, and the search then walks while a neighbour is closer to the target.
+    tried first. With one, the start code's frequency predicts the code, and the search gives no
+    span. The code is tried with both neighbours, and the search then walks while a neighbour is
+    closer to the target.
     mapper runs a batch of codes, so a caller can hand it a pool's map.
     """
     tried = {}
@@ -59,7 +60,10 @@ def search(frequency, target=deck.TARGET_HZ, mapper=map, start=None):
         else:
             guess = 0 if abs(low - target) < abs(high - target) else 31
     elif start in CODES:
-        guess = start
+        # The current is proportional to the units on, B + code, so one run at the start code
+        # predicts the code, and the search goes on from there.
+        run([start])
+        guess = round((deck.BASE_UNITS + start) * target / tried[start] - deck.BASE_UNITS)
     else:
         raise ValueError(f"start code {start} is outside 0 to 31")
     guess = min(max(guess, 0), 31)

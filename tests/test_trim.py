@@ -129,9 +129,10 @@ def test_sample_search_matches_the_full_search(function, offset):
     assert result.code == whole.code
     assert result.span_pct is None
     assert 0 not in sample.asked and 31 not in sample.asked
-    # three runs from the right code, one more a code away, the full search's five two away
+    # the start code's run predicts the code, so three or four runs whatever the offset
     assert len(full.asked) == 5
-    assert len(sample.asked) == 3 + abs(offset)
+    assert sample.asked[0] == whole.code + offset
+    assert len(sample.asked) <= 4
 
 
 @pytest.mark.parametrize("lower, upper, best", [
@@ -146,7 +147,7 @@ def test_sample_search_unequal_neighbours(lower, upper, best):
     result = trim.search(curve, start=15)
     check(result, curve)
     assert result.code == 15 + best
-    assert curve.asked[:3] == [14, 15, 16]
+    assert curve.asked[:3] == [15, 14, 16]
 
 
 def test_sample_search_at_the_end_of_the_range():
@@ -228,7 +229,8 @@ def test_sample_run_searches_from_the_models_code():
     bench = SearchBench(proportional(33000.0))
     figures = trim.figures(bench, {"SIGNOFF_SEED": "7", "SIGNOFF_PROCESS": "tt"})
     assert list(figures) == ["code", "f_hz", "err_pct", "iavg_na"]
-    assert bench.codes == [14, 15, 16, 17]
+    # the model's code first, then the predicted 16 and its neighbours
+    assert bench.codes == [15, 16, 17]
     assert figures["code"] == brute_force(proportional(33000.0)) == 16
 
 
