@@ -2,8 +2,14 @@
 
 .include ../cells/padtick.spice
 
-* supply with its source impedance
-vsup vsrc 0 pwl(0 0 10u {vdd})
+* supply with its source impedance, a 10 us ramp written point by point
+* The breakpoints every 0.5 us keep the solver's steps short while the core's stacked resets come
+* out of their floating state. As one 10 us segment the ramp stopped on a time step too small
+* near a third of the rail at ss and sf, 0 C, on the extracted core.
+vsup vsrc 0 pwl(0 0 0.5u {0.05*vdd} 1u {0.1*vdd} 1.5u {0.15*vdd} 2u {0.2*vdd} 2.5u {0.25*vdd}
++ 3u {0.3*vdd} 3.5u {0.35*vdd} 4u {0.4*vdd} 4.5u {0.45*vdd} 5u {0.5*vdd} 5.5u {0.55*vdd}
++ 6u {0.6*vdd} 6.5u {0.65*vdd} 7u {0.7*vdd} 7.5u {0.75*vdd} 8u {0.8*vdd} 8.5u {0.85*vdd}
++ 9u {0.9*vdd} 9.5u {0.95*vdd} 10u {vdd})
 rsup vsrc vdd 10
 
 * mid code 16 from the hub, through its drivers' resistance
