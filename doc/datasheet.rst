@@ -84,23 +84,27 @@ the sign-off run named under Results.
    * - Enabled
      - EN high on a settled rail
      - 32.768 kHz at the trimmed code, duty 49.0 to 52.0% (code 16, every corner)
-     - 281.0 nA at the trimmed code, 284.9 nA at code 16 (core 129.1 nA, oscillator 155.5 nA)
+     - 278.3 nA at the trimmed code, 282.3 nA at code 16 (core 126.4 nA, oscillator 155.5 nA)
    * - Standby
      - EN low
      - Low within about 20 ns of EN's fall, with no rising edge after it
-     - 2.77 nA, at most 39.3 nA (ff_hot, 70 C, 1.26 V)
+     - 3.07 nA, at most 42.3 nA (ff_hot, 70 C, 1.26 V)
    * - Power-up
      - The rail ramping up in 100 us with EN high
      - Low, then the first full-swing edge
-     - 202 to 326 us from the ramp's start
+     - 197 to 330 us from the ramp's start
    * - Enable
      - EN rising on a settled rail
      - Low, then the first full-swing edge
-     - 135 to 255 us from EN
+     - 135 to 258 us from EN
    * - Dip
      - The rail held at 0.5 V for 2 ms with EN high, then back
      - Stops with the rail, then the first full-swing edge after its return
-     - 157 us (ff_hot) and 180 us (ss_cold) from the rail's return
+     - 64 us (ff_hot) and 197 us (ss_cold) from the rail's return
+   * - Deep dip
+     - The rail held at 0.3 V for 2 ms with EN high, then back
+     - Follows the ring at the dipped rail, then the first full-swing edge after the return
+     - 121 us (ff_hot) and 217 us (ss_cold) from the rail's return
 
 Enable and start-up
 -------------------
@@ -116,8 +120,10 @@ When EN rises, the start-up device drives current into the mirror's diode node N
 0.15/150 limiters, about the loop current at full drive, so the loop rises from below rather
 than overshooting. X is pulled up by eight PB copies through a PMOS whose gate is the derived
 segment's gate GB. GB stays at VDD until the mirror carries current, so X cannot release the
-kick while PB still trails a supply ramp. Once X is high, a delay node charged by four PB copies
-into a 216 fF MIM capacitor releases RDY, 11.4 to 23.9 ring stage delays after IOSC is back
+kick while PB still trails a supply ramp. X is read by an inverter skewed to trip near
+VDD - \|VTp\|, whose pull-down is a small copy of the loop's NMOS mirror, so it carries no
+current while the loop is stopped and X itself carries no NMOS gate. Once X is high, a delay node
+charged by four PB copies into a 216 fF MIM capacitor releases RDY, 8.7 to 18.8 ring stage delays after IOSC is back
 within 20 mV of its settled level (enable bench, every corner at 0 and 70 C and 1.14 and
 1.26 V). While RDY was low the ring's stages settled to alternate rails with OSC held high, so
 the ring starts with one edge, and OUT's first rising edge comes on the first ring edge.
@@ -125,7 +131,10 @@ the ring starts with one edge, and OUT's first rising edge comes on the first ri
 EN falling pulls RDY low at once, so OUT goes low within nanoseconds and a high pulse cut short
 adds no rising edge. The same sequence runs after power-up, where the hold capacitor keeps X low
 through the ramp, and after a supply dip, where X sits near the dipped rail on the rail's return,
-below its sense threshold, so RDY falls and the kick fires again.
+below its sense threshold, so RDY falls and the kick fires again. Neither X nor D is latched:
+both are held up only by PB copies, so a loop that stops takes them down with it, and the
+devices that leak against them are stacked so that both stay within 15 mV of the rail
+up to 125 C (Operating range below).
 
 .. image:: enable.png
    :width: 80%
@@ -148,27 +157,27 @@ the project's own (signoff/padtick.toml), judged with the specification's.
      - Worst at
    * - Standby current, EN low, tt, 27 C, 1.2 V
      - standby_tt, at most 5 nA
-     - 2.77 nA
+     - 3.07 nA
      - tt
    * - Standby current, EN low, every corner
      - standby_corners, at most 50 nA
-     - 0.32 to 39.3 nA
+     - 0.37 to 42.3 nA
      - ff_hot, 70 C, 1.26 V
    * - EN rising to the first full-swing edge, settled rail
      - enable_start, at most 1000 us
-     - 135 to 255 us
+     - 135 to 258 us
      - ss_cold, 70 C, 1.14 V
    * - Shortest high or low pulse over the first 20 cycles after EN, share of the settled period
      - enable_pulse, at least 25%
-     - 44.1 to 49.9%
-     - ff_hot, 0 C, 1.26 V
+     - 45.4 to 50.0%
+     - fs, 0 C, 1.26 V
    * - RDY's rise after IOSC is back within 20 mV, in ring stage delays
      - enable_ready, at least 6
-     - 11.4 to 23.9
+     - 8.7 to 18.8
      - sf, 70 C, 1.14 V
    * - EN falling to OUT below 10% of the rail
      - disable_low, at most 1 period
-     - at most 0.00067 periods (about 20 ns)
+     - at most 0.00068 periods (about 21 ns)
      - fs, 70 C, 1.14 V
    * - Rising edges at OUT after EN falls
      - disable_edges, 0
@@ -176,19 +185,19 @@ the project's own (signoff/padtick.toml), judged with the specification's.
      - 
    * - First full-swing edge after EN low for 1 us, 30 us or 1 ms, at tt, ss_cold and ff_hot
      - restart, at most 1000 us
-     - 93 to 260 us
+     - 81 to 264 us
      - ss_cold, 1 ms low
    * - First full-swing edge after a 100 us supply ramp, from the ramp's start
      - startup (the specification's), at most 1000 us
-     - 202 to 326 us
+     - 197 to 330 us
      - ss_cold, 0 C, 1.14 V
    * - Shortest pulse over the first 20 cycles after power-up
      - startup_pulse, at least 25%
-     - 46.6 to 50.0%
-     - ff_hot, 0 C, 1.26 V
+     - 48.1 to 50.0%
+     - ss_cold, 70 C, 1.14 V
    * - First full-swing edge after 2 ms at 0.5 V, from the rail's return, at ss_cold and ff_hot
      - dip_restart, at most 1000 us
-     - 157 us (ff_hot), 180 us (ss_cold)
+     - 64 us (ff_hot), 197 us (ss_cold)
      - ss_cold
    * - Time with RDY high while the loop is stopped during that dip
      - dip_ready, 0
@@ -198,8 +207,15 @@ the project's own (signoff/padtick.toml), judged with the specification's.
 The dip row reads zero because the loop never stops at 0.5 V: IOSC falls by 95 mV at ss_cold and
 by 58 mV at ff_hot, against the 150 mV (about two decades of current) that the bench counts as
 stopped, so there was no stopped loop for RDY to be judged against. On the rail's return the
-start-up fires again and the first edge comes within 180 us. A deeper dip, which would stop the
-loop, is not simulated.
+start-up fires again and the first edge comes within 200 us. The deeper dip to 0.3 V, in the
+rows under Operating range, leaves IOSC 147 and 95 mV down, still short of that count.
+
+After power-up RDY rises 0.8 to 18.9 ring stage delays after IOSC is back within 20 mV at 0 C
+and at 70 C, 1.26 V, but ahead of it at 70 C, 1.14 V at sf (6.0 stage delays early) and at 125 C
+(8 at ff_hot, 28 at tt), and after the 0.3 V dip (3 at ss_cold, 19 at ff_hot). In those runs the
+loop's last approach to its settled level is slow, the ring starts on the current it has, and
+the shortest pulse over the first 20 cycles still stays at 43.9% of the period or more (startup
+and dip benches, same run; no row).
 
 The period settles within 1% of its settled value (the time after which every later period of
 the first 20 cycles stays within 1%) after these times, from EN's rise and from the ramp's
@@ -212,20 +228,20 @@ start, over 0 and 70 C and 1.14 and 1.26 V at each corner:
      - After EN
      - After power-up
    * - tt
-     - 198 to 482 us
-     - 353 to 576 us
+     - 259 to 520 us
+     - 237 to 624 us
    * - ss_cold
-     - 251 to 582 us
-     - 378 to 653 us
+     - 326 to 587 us
+     - 313 to 697 us
    * - ff_hot
-     - 204 to 317 us
-     - 293 to 392 us
+     - 238 to 418 us
+     - 230 to 513 us
    * - sf
-     - 181 to 479 us
-     - 309 to 584 us
+     - 241 to 486 us
+     - 225 to 598 us
    * - fs
-     - 217 to 458 us
-     - 370 to 544 us
+     - 281 to 529 us
+     - 250 to 621 us
 
 Where the settling time equals the first edge (tt, ss_cold, sf and fs at 0 C and 1.14 V), every
 period from the first is within 1%. The loop rises from below, so the early periods run slow,
@@ -242,45 +258,287 @@ Standby current at each point (standby bench, nA):
      - 70 C, 1.14 V
      - 70 C, 1.26 V
    * - tt
-     - 1.22
-     - 1.75
-     - 10.0
-     - 11.4
+     - 1.39
+     - 2.05
+     - 10.3
+     - 12.0
    * - ss_cold
-     - 0.32
-     - 0.48
-     - 3.67
-     - 4.17
+     - 0.37
+     - 0.56
+     - 3.74
+     - 4.29
    * - ff_hot
-     - 4.51
-     - 6.24
-     - 35.1
-     - 39.3
+     - 5.16
+     - 7.34
+     - 37.4
+     - 42.3
    * - sf
-     - 1.03
-     - 1.44
-     - 7.96
-     - 9.01
+     - 1.12
+     - 1.59
+     - 8.12
+     - 9.28
    * - fs
-     - 1.90
-     - 2.74
-     - 15.9
-     - 18.1
+     - 2.24
+     - 3.32
+     - 16.7
+     - 19.3
 
 Standby current grows about tenfold from 0 to 70 C at every corner, as off current does, and
-is largest at ff_hot, 70 C, 1.26 V (39.3 nA against 50 nA). At tt, 27 C, 1.2 V it is 2.77 nA:
-the 5 nA row is met, the plan's target of 1 nA is not.
+is largest at ff_hot, 70 C, 1.26 V (42.3 nA against 50 nA). At tt, 27 C, 1.2 V it is 3.07 nA:
+the 5 nA row is met, the plan's target of 1 nA is not. The re-arm and ready-reset stacks are on
+while EN is low, and with the X sense they add about 0.3 nA at tt and 3 nA at ff_hot, 70 C,
+1.26 V to release 2's figures (2.77 and 39.3 nA).
 
 Supply current by block, enabled, code 16, 30 fF on OUT, tt, 27 C, 1.2 V (current bench, one
-supply source a block, same run): core with IOSC 129.1 nA, oscillator 155.5 nA, in all 284.9 nA
-(supply_enabled, at most release 1's 281 nA plus 10 nA). The schematic ring and buffer drew 150.4
-nA with their wire estimates (121.6 and 28.8 nA, sign-off run on commit eca56b1), 5.1 nA less.
-About 3 fF of each drawn ring node's wiring goes to other ring nodes, which swing the other way,
-where the estimates put every wire to ground. The plan's target of 250 nA is not reached. At the
-trimmed code the specification's supply_current row reads 281.0 nA, against 275.8 nA with the
-schematic ring (commit eca56b1) and 270 nA before the enable mode (commit e929f67). The start-up
-path, whose limiters' gates are inverted while enabled, draws 2.97 nA of that from VDD at tt
-(design/bias_checks.py).
+supply source a block, same run): core with IOSC 126.4 nA, oscillator 155.5 nA, in all 282.3 nA
+(supply_enabled, at most release 1's 281 nA plus 10 nA). Release 2's core drew 129.1 nA. At the
+trimmed code the specification's supply_current row reads 278.3 nA, against 281.0 nA in
+release 2. The plan's target of 250 nA is not reached. The start-up path, whose limiters' gates
+are inverted while enabled, draws 2.97 nA of that from VDD at tt (design/bias_checks.py).
+
+Operating range
+---------------
+
+The specification's rows hold from 0 to 70 C. The hub's own range runs from -40 to 85 C, and
+Padtick is also run at 125 C to show where it ends. Past 70 C the weak nodes of the start-up
+and ready path compete with off currents that double every 10 to 12 C, so those nodes are
+sized against the leakage table that design/leakage.py writes (design/leakage_summary.txt): at
+ff and tt, 85 and 125 C, 1.26 V, the current of every device on those nodes and on the loop's
+nodes, against the current that drives each node.
+
+The start-up hold node X is fed by eight PB copies and the ready node D by four. At ff, 125 C
+they carry 26 and 13 nA, and what leaks against them is now the re-arm and the ready reset,
+each a stack of four 0.15/0.5 NMOS (3.4 and 3.5 nA), so X and D sit 5 and 13 mV under the
+rail. Each stack has the gate area of the single 0.3/0.5 device it replaces, because both are on
+while EN is low and longer devices tunnelled into the standby current. No latch holds either
+node, so both fall with the loop in a dip, as before. The inverter that reads X pulls its output
+down through a 0.15/4 copy of the loop's NMOS mirror on NG, cut by EN while disabled, not
+through an NMOS on X. The 0.15/20 NMOS that read X before tunnelled 9 to 18 nA out of X at ff,
+85 to 125 C, through its 3 um2 of gate. With release 2's devices X sat 180 mV under the
+rail at ff, 125 C, D stayed near VSS, RDY never rose and OUT never moved, and at ff, 85 C D
+rested at 0.9 V, where its inverter drew 0.36 uA.
+
+The loop's own leakage sets the error at 125 C. From 27 to 125 C IOSC at code 16 rises from
+72.5 to 156.8 nA at ff and from 67.8 to 146.1 nA at tt (1.26 V). Handing each leakage entry back
+in turn splits that rise: 58.5 nA (ff) and 59.0 nA (tt) come from the junctions of the pair's
+64 wide-side drains, which put 14.3 nA into the mirror's diode node NG at ff, 125 C against the
+37.7 nA through that diode. The mirror copies the extra current into PB, which raises the
+pair's current ratio, and the derived gate's feedback adds more. The 28 base trim units' drains
+add 6 to 7 nA straight into IOSC. Without any leakage entry the loop would rise by 29 nA (ff)
+and 17 nA (tt). Three ways to cut the wide side's share were tried and none was kept (Design
+failures, section Past the specification's range), so the error at 125 C stays near 90 to
+100% and drift_125 stands in signoff/pending.
+
+The record below is ``make range`` (padtick/range_record.py, doc/range_record.txt) on the
+extracted leaves of commit 4968a8f, whose cells and layout commit 77267f2 keeps. At each
+corner, at its own supply and passives, the code is trimmed at 27 C, 1.2 V and held, and the
+whole oscillator runs at each temperature.
+
+First full-swing edge after a 100 us supply ramp (us):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 0 C
+     - 27 C
+     - 70 C
+     - 85 C
+     - 125 C
+   * - tt
+     - 242
+     - 253
+     - 255
+     - 248
+     - 240
+     - 156
+   * - ss_cold
+     - 314
+     - 329
+     - 332
+     - 323
+     - 310
+     - 190
+   * - ff_hot
+     - 197
+     - 203
+     - 203
+     - 198
+     - 192
+     - 139
+   * - sf
+     - 230
+     - 239
+     - 241
+     - 238
+     - 233
+     - 147
+   * - fs
+     - 256
+     - 267
+     - 269
+     - 259
+     - 248
+     - 165
+
+Supply current enabled at the trimmed code, 30 fF on OUT (nA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 0 C
+     - 27 C
+     - 70 C
+     - 85 C
+     - 125 C
+   * - tt
+     - 250.8
+     - 266.2
+     - 278.3
+     - 310.9
+     - 338.9
+     - 655.5
+   * - ss_cold
+     - 211.9
+     - 224.2
+     - 233.4
+     - 255.6
+     - 275.7
+     - 521.0
+   * - ff_hot
+     - 310.6
+     - 335.5
+     - 358.2
+     - 427.9
+     - 483.6
+     - 967.0
+   * - sf
+     - 251.1
+     - 268.3
+     - 281.6
+     - 313.9
+     - 339.9
+     - 643.7
+   * - fs
+     - 249.4
+     - 263.9
+     - 276.2
+     - 313.4
+     - 345.9
+     - 688.9
+
+Frequency error against 32.768 kHz at the trimmed code (%):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 0 C
+     - 27 C
+     - 70 C
+     - 85 C
+     - 125 C
+   * - tt
+     - -1.36
+     - -0.19
+     - +0.07
+     - +1.09
+     - +5.39
+     - +95.03
+   * - ss_cold
+     - -2.18
+     - -0.66
+     - +0.02
+     - +2.58
+     - +7.80
+     - +100.89
+   * - ff_hot
+     - -1.28
+     - +0.08
+     - -0.09
+     - -1.29
+     - +2.36
+     - +89.84
+   * - sf
+     - -3.54
+     - -1.75
+     - -1.04
+     - +1.12
+     - +5.84
+     - +97.47
+   * - fs
+     - -0.73
+     - -0.14
+     - -0.41
+     - -0.90
+     - +2.74
+     - +88.92
+
+From -40 to 85 C the error stays within +7.8 and -3.5% at the corners' own supplies. The rows
+of our own take the worst supply as well (range bench, every corner's code from a search at
+27 C, 1.2 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row and limit
+     - Corners
+     - Result
+     - Worst at
+   * - startup_cold: first full-swing edge after a 100 us ramp, -40 C, 1.14 V, at most 1000 us
+     - ss_cold, tt
+     - 261 to 316 us
+     - ss_cold
+   * - startup_hot: the same at 125 C, 1.26 V, at most 1000 us
+     - ff_hot, tt
+     - 139 to 154 us
+     - tt
+   * - drift_range: error after the 27 C trim over -40, 0, 27, 70 and 85 C at 1.14, 1.2 and
+       1.26 V, at most 10% (target 5%)
+     - ss_cold, sf, ff_hot
+     - 8.64% (sf 6.48%, ff_hot 2.37%)
+     - ss_cold, 85 C, 1.14 V
+   * - drift_125: error at 125 C, 1.2 V after the 27 C trim, at most 10%
+     - ss_cold, ff_hot
+     - 103.3% (ff_hot 88.6%), not met, in signoff/pending
+     - ss_cold
+   * - current_hot: enabled supply at the trimmed code, 85 C, 1.26 V, at most 600 nA (target
+       500 nA)
+     - ff_hot (code 11)
+     - 483.6 nA
+     - ff_hot
+   * - dip_deep: first full-swing edge after 2 ms at 0.3 V with EN high, from the rail's return,
+       at most 1000 us
+     - ss_cold, ff_hot
+     - 121 to 217 us
+     - ss_cold
+   * - dip_deep_pulse: shortest pulse over the 20 cycles after that return, at least 25% of the
+       settled period
+     - ss_cold, ff_hot
+     - 48.4 to 50.0%
+     - ss_cold
+   * - dip_deep_ready: time with RDY high while IOSC is more than 150 mV under its live level,
+       0 us
+     - ss_cold, ff_hot
+     - 0 us (IOSC falls 147 and 95 mV, so the loop never counts as stopped)
+     - 
+
+The rows come from the CI run named under Results (commit 77267f2), on the extracted leaves.
+dip_deep_ready has nothing to judge, because even at 0.3 V the loop does not stop by the dip
+bench's count.
+
+A dip below the loop's headroom does not hold OUT low. At 0.3 V for 2 ms, with EN on the rail,
+the ring runs on at the dipped rail and OUT follows it with a 0.3 V swing. At ss_cold it toggles
+every 0.4 to 0.6 ms through the whole dip. At ff_hot it toggles every 5 to 10 us at first, and
+RDY falls 0.76 ms into the dip and holds OUT low from then on. RDY falls in any case as the
+rail returns, the start-up fires again, and the first full-swing edge follows 121 us (ff_hot)
+and 217 us (ss_cold) after the return, with no short pulse (deep dip bench, CI run on commit
+77267f2). A hub that counts OUT through such a dip should gate its counter on its own supply
+monitor.
 
 Trimming at test
 ----------------
@@ -420,8 +678,8 @@ of cells/padtick.spice, so it drops into the integrator's netlist in place of th
 
 With EN high the first rising edge of OUT comes 185 us after EN (ENABLE_DELAY), the enable
 bench's figure at tt, 27 C, 1.2 V, code 16 (Enable and start-up). The model takes the same delay
-at every code and after the supplies come up, where the real macro takes 135 to 255 us after EN
-and 202 to 326 us after a supply ramp over the corners. OUT falls at once when EN falls, and an
+at every code and after the supplies come up, where the real macro takes 135 to 258 us after EN
+and 197 to 330 us after a supply ramp over the corners. OUT falls at once when EN falls, and an
 EN pulse shorter than the delay gives no edge. The period at each code is the model's at tt, 27
 C, 1.2 V, from rtl/padtick_behav_table.svh, which ``make behav-table`` generates from
 doc/model_grid.txt (The model). A new code takes effect at the next period, where the real
@@ -478,13 +736,14 @@ Results
 -------
 
 The figures below come from CI's ``make test`` (``signoff run -j 8`` on signoff/ptk_core.toml,
-signoff/ptk_osc.toml, signoff/padtick_macro.toml and signoff/padtick.toml) on commit f935da1, on a
-clean clone with an empty HOME, on this machine's 8 cores. It took 35 min 22 s of wall time and
-3 h 39 min of CPU time (user and system). Every analog figure is the same as in the run on commit
-026b91a, which earlier notes name, because no cell or layout has changed since. The two drawn
-leaves, the drawn macro and the whole oscillator are SIGNOFF PASS, and every row of the
-specification is met on both leaves extracted. The enable mode's own rows are under Enable and
-start-up.
+signoff/ptk_osc.toml, signoff/padtick_macro.toml and signoff/padtick.toml) on commit 77267f2, on a
+clean clone with an empty HOME, on this machine's 8 cores. It took 38 min 36 s of wall time and
+4 h 16 min of CPU time (user and system), against 35 min 22 s and 3 h 39 min for release 2 (commit
+f935da1). The two drawn leaves and the drawn macro are SIGNOFF PASS, and every row of the
+specification is met on both leaves extracted. The whole oscillator's configuration reads SIGNOFF
+OPEN, because drift_125, a row of our own past the specification's range, is not met and stands
+in signoff/pending. The enable mode's own rows are under Enable and start-up, the rows past the
+range under Operating range.
 
 .. list-table::
    :header-rows: 1
@@ -496,7 +755,7 @@ start-up.
      - From
    * - function_tt: frequency at code 16, tt
      - 31.13 to 34.41 kHz
-     - 33.540 kHz, 2.5% under the upper limit
+     - 33.537 kHz, 2.5% under the upper limit
      - tt
      - extracted
    * - function_corners: output swing
@@ -506,37 +765,37 @@ start-up.
      - extracted
    * - trim_error: error at the best code, 27 C, 1.2 V
      - at most 2.5%
-     - 1.03%
+     - 1.04%
      - sf
      - extracted
    * - trim_error_mismatch: the same, worst of 30 samples
      - at most 2.5%
-     - 0.995%
-     - tt, sample 1
+     - 1.23%
+     - tt, sample 3
      - extracted
    * - trim_span: reach of codes 0 and 31 beyond 32.768 kHz
      - at least 9%
-     - 19.08%, 10.08 points over
+     - 19.07%, 10.07 points over
      - ss_cold
      - extracted
    * - trim_step: largest step between adjacent codes
      - at most 5%
-     - 3.80% (3.59 to 3.80% over the corners)
+     - 3.80% (3.57 to 3.80% over the corners)
      - ff_hot
      - model
    * - drift: error over 0 to 70 C and 1.14 to 1.26 V after trim
      - at most 10%
-     - 3.48% (1.21 to 3.48% over the corners)
+     - 3.47% (1.20 to 3.47% over the corners)
      - ss_cold
      - extracted
    * - drift_temp (stretch): error over 0 to 70 C at 1.2 V
      - at most 6%
-     - 3.22%
+     - 3.23%
      - ss_cold
      - extracted
    * - supply_sensitivity (stretch)
      - at most 40 %/V
-     - 12.6 %/V (tt 4.1, ss_cold 10.1, ff_hot 9.2, sf 12.6, fs 4.6)
+     - 12.6 %/V (tt 3.9, ss_cold 10.1, ff_hot 9.2, sf 12.6, fs 4.6)
      - sf
      - extracted
    * - sigma_untrimmed: 1-sigma spread over mean, 30 samples
@@ -546,7 +805,7 @@ start-up.
      - extracted
    * - supply_current at the trimmed code, 30 fF load
      - at most 500 nA
-     - 281 nA
+     - 278 nA
      - tt
      - extracted
    * - duty cycle
@@ -556,17 +815,17 @@ start-up.
      - extracted
    * - startup: first full-swing edge after a 100 us ramp
      - at most 1000 us
-     - 326 us (202 to 326 us)
+     - 330 us (197 to 330 us)
      - ss_cold, 0 C, 1.14 V
      - extracted
    * - bias_start: core alone, IOSC within 10% of its live level
      - at most 1000 us
-     - 449 us (176 to 449 us)
+     - 464 us (189 to 464 us)
      - ss_cold, 70 C, 1.14 V
      - extracted
    * - model_agreement: model against the whole oscillator, code 16, 27 C, 1.2 V
      - at most 1.5%
-     - 0.063% (0.012% at tt)
+     - 0.083% (0.005% at tt)
      - ss_cold
      - model and extracted
    * - logic_bench: failed checks of the search around the model's table, on the behavioural
@@ -603,12 +862,12 @@ start-up.
      - RTL and extracted
    * - trim_cosim_error: error at the held code, by a transient
      - at most 2.5%
-     - 0.088%
+     - 0.071%
      - tt
      - RTL and extracted
    * - trim_cosim_neighbour: held code's error less the better neighbour's
      - at most 0.78 points
-     - -2.18 points (codes 14 and 16 at 2.27% and 2.31%)
+     - -2.22 points
      - tt
      - RTL and extracted
    * - behav_failures: failed checks of the behavioural model
@@ -618,19 +877,20 @@ start-up.
      - RTL
 
 The drawn core alone has no DRC error in the kit's KLayout deck, matches its schematic in LVS
-(202 devices, 10 ports) and starts (core_start) in 176 to 449 us at tt, ss_cold and ff_hot over
+(209 devices, 10 ports) and starts (core_start) in 189 to 464 us at tt, ss_cold and ff_hot over
 0 and 70 C and 1.14 and 1.26 V. The drawn oscillator alone (72 devices, 5 ports), fed 64.4 nA
 from a bench source with RDY high, gives a duty cycle of 48.8 to 52.4% at OUT at the same
 points (osc_alone_duty, at least 40% and at most 60%, worst at ss_cold, 70 C, 1.14 V). The
-whole drawn macro (274 devices, 9 ports, its LEF with 9 pins and no metal outside a pin or
-obstruction) gives its first full-swing edge 202 to 326 us after a 100 us ramp at the same
+whole drawn macro (281 devices, 9 ports, its LEF with 9 pins and no metal outside a pin or
+obstruction) gives its first full-swing edge 197 to 330 us after a 100 us ramp at the same
 points (macro_startup, at most 1000 us, worst at ss_cold, 0 C, 1.14 V), the same as the two
 leaves joined without the macro's wires. Every planted fault is caught: fault_startup by
 core_start, fault_layout by LVS of the core, fault_osc_layout (the fourth timing capacitor's
 TopVia1 left out, so it hangs off its ring node) by LVS of the oscillator, fault_model by
-trim_step, fault_logic by logic_bench and fault_enable by restart.
+trim_step, fault_logic by logic_bench, fault_enable by restart, and fault_ready (the ready
+node's reset drawn as one 0.3/0.5 device again) by startup_hot.
 
-Start-up after a supply ramp now takes 202 to 326 us, against 95 us at worst in release 1
+Start-up after a supply ramp now takes 197 to 330 us, against 95 us at worst in release 1
 (sign-off run on commit e929f67). The
 start-up's kick is limited to about the loop current, so the loop rises from below instead of
 overshooting, and RDY holds the ring until the loop has settled; the cost is time, within the
@@ -862,7 +1122,7 @@ the arrays, and the two rings.
    * - ptk_core
      - 253.0 by 61.15 um
      - 15471 um2
-     - 1640 fF
+     - 1643 fF
    * - ptk_osc
      - 179.0 by 19.6 um
      - 3508 um2
@@ -870,7 +1130,7 @@ the arrays, and the two rings.
    * - padtick (the macro)
      - 259.4 by 89.55 um
      - 23229 um2, target under 25,000 um2
-     - 2024 fF
+     - 2027 fF
 
 The areas are signoff's CELL.area_um2 and the wiring its CELL.wiring_fF, in the sign-off run
 named under Results. Each of the three has no DRC error in the kit's KLayout deck and matches its
@@ -885,12 +1145,15 @@ sign-off run above). Its slacks are hold-limited: setup slack is 761 ns at the s
 Open items
 ----------
 
-Every row of the specification and every row of our own is met, on both leaves extracted, and
-every part of release 2 is built. Of the enable mode's targets, the
-first edge within 300 us of EN (255 us at worst) and the 40% shortest pulse (44.1%) are met; the
-1 nA standby current at tt (2.77 nA) and the 250 nA enabled current (284.9 nA) are not, and
-both stand in signoff/pending as targets of our own. RDY's delay is judged after EN
-(enable_ready); after power-up and after a dip it is not measured.
+Every row of the specification is met on both leaves extracted, and so is every row of our own
+but drift_125: at 125 C the error after the 27 C trim is 89 to 103% (Operating range), and that
+row stands in signoff/pending after three recorded attempts. Of the enable mode's targets, the
+first edge within 300 us of EN (258 us at worst) and the 40% shortest pulse (45.4%) are met; the
+1 nA standby current at tt (3.07 nA) and the 250 nA enabled current (282.3 nA) are not, and the
+5% target of drift_range (8.64% at ss_cold) is not either; the three stand in signoff/pending as
+targets of our own. RDY's delay is judged after EN (enable_ready); after power-up and after a
+dip it is printed (Enable and start-up) but not judged, and there it can come before IOSC is
+back within 20 mV. The energy a cycle and the integrator's views of release 3 are not built.
 
 The trim search on transistors is co-simulated at tt, 27 C, 1.2 V only, once with the full
 window outside CI and once with the 8-cycle window in CI. The behavioural model carries the
@@ -904,6 +1167,7 @@ block of eight columns with the diode stacks on both sides rather than one by on
 so their centroids lie within half a column of the diodes' and not on them.
 
 The enable and restart benches are run by padtick/enable.py, which takes a run that the kit's
-MOS models stop on a time step too small again at a 40 ns and then a 25 ns step ceiling. The dip
-row holds only for a dip that leaves the loop running (0.5 V at ss_cold and ff_hot); a dip deep
-enough to stop the loop is not simulated.
+MOS models stop on a time step too small again at a 40 ns and then a 25 ns step ceiling; in the
+CI run under Results five enable runs and three restart runs took that retry. The dip rows hold
+for dips to 0.5 and 0.3 V at ss_cold and ff_hot, and neither leaves IOSC 150 mV under its live
+level, so a dip deep enough to stop the loop by the dip bench's count is not simulated.

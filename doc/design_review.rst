@@ -233,16 +233,17 @@ yet, and their rows are not written yet either.
      - high
      - No keeper and no latch. X and D are still fed only by PB copies, so they can stay up
        only while the loop carries current. Their margin comes from the devices that leak
-       against those copies (design/leakage.py): the re-arm is two 0.15/4 NMOS in series, the
-       ready reset two 0.15/10, and X's sense inverter pulls XB down through a 0.15/4 copy of
-       the mirror on NG instead of an NMOS on X, whose gate tunnelled 9 to 18 nA out of X at
-       ff, 85 to 125 C. At ff, 125 C X and D sit 6 and 7 mV under the rail, against 180 mV
-       and 10 mV (RDY never rose) with release 2's devices. The sense's sink is off whenever
-       the loop is, so after a dip any X under the trip sets XB and resets D.
+       against those copies (design/leakage.py): the re-arm and the ready reset are each a
+       stack of four 0.15/0.5 NMOS, and X's sense inverter pulls XB down through a 0.15/4 copy
+       of the mirror on NG, cut by EN while disabled, instead of an NMOS on X, whose gate
+       tunnelled 9 to 18 nA out of X at ff, 85 to 125 C. At ff, 125 C X and D sit 5 and 13 mV
+       under the rail, against 180 mV and 10 mV (RDY never rose) with release 2's devices. The
+       sense's sink is off whenever the loop is, so after a dip any X under the trip sets XB
+       and resets D.
      - dip_deep, dip_deep_pulse and dip_deep_ready (2 ms at 0.3 V, EN high) at ss_cold and
        ff_hot; startup_hot at ff_hot and tt; fault_ready (the ready reset drawn as one
        0.3/0.5 device again), which startup_hot catches (no edge in 2000 us at ff_hot, 125 C,
-       1.26 V in signoff sim of the patched copy). At 0.3 V IOSC falls 147 mV at ss_cold and
+       1.26 V). At 0.3 V IOSC falls 147 mV at ss_cold and
        94 mV at ff_hot, short of the bench's 150 mV, so dip_deep_ready has no stopped loop to
        judge; the restart after the return is judged by dip_deep and dip_deep_pulse.
    * - R3-3
@@ -253,7 +254,8 @@ yet, and their rows are not written yet either.
        bench; current_hot at most 600 nA, target 500 nA. The energy rows of the same finding
        (supply_tt, supply_ff_hot, current_hot at 450 nA) belong to the energy work, not built
        yet.
-     - current_hot at ff_hot (85 C, 1.26 V, code 11), drift_range at ss_cold, sf and ff_hot.
+     - current_hot at ff_hot (85 C, 1.26 V, code 11): 483.6 nA; drift_range at ss_cold, sf and
+       ff_hot: 8.64% at worst (CI run on commit 77267f2).
    * - R3-5
      - The new rows at five corners would add 24 to 40 minutes of CPU to a CI already near 96
        of its 120 minutes on a slower machine.
@@ -263,7 +265,10 @@ yet, and their rows are not written yet either.
        trim bench's 30 mismatch samples and the drift bench's searches start from the model's
        code and its neighbours, not from codes 0 and 31. The whole range at every corner is a
        make target, ``make range``, recorded in doc/range_record.txt.
-     - CI's wall and CPU time, under Results in the datasheet.
+     - CI's wall and CPU time: 38 min 36 s and 4 h 16 min on commit 77267f2, against 35 min
+       22 s and 3 h 39 min for release 2 (commit f935da1). The new rows cost about 36 minutes
+       of CPU and the stacked resets' step retries about 10, against about 12 saved, so CI
+       stays about a sixth over release 2's cost and this finding is not closed.
    * - R3-2
      - Power straps on TopMetal2 cannot meet the kit grid's TopMetal2 stripes.
      - high

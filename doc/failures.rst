@@ -398,8 +398,8 @@ Ready node beaten by its reset's off current
    Release 2's reset on D was one 0.3/0.5 NMOS. At ff, 1.26 V its off current matched the four
    PB units that charge D: 7.2 nA against 7.2 nA at 85 C, where D rested at 0.90 V and its
    inverter drew 0.36 uA, and 14.7 nA against 13.3 nA at 125 C, where D stayed at 10 mV, RDY
-   never rose and OUT never moved. The reset is now two 0.15/10 devices in series, which leak
-   2.0 nA against 13.2 nA at ff, 125 C, and D sits 7 mV under the rail there.
+   never rose and OUT never moved. The reset is now a stack of four 0.15/0.5 devices, which leak
+   3.5 nA against 13.2 nA at ff, 125 C, and D sits 13 mV under the rail there.
 
 X held under the rail by the gate that reads it
    At ff, 85 to 125 C X sat 150 to 180 mV under the rail. The 0.15/20 NMOS of the X sense
@@ -407,9 +407,9 @@ X held under the rail by the gate that reads it
    leaked 18 nA at 125 C, against 14 to 26 nA from the eight PB units. Stacking the re-arm
    alone left the gate current as the larger part (12 to 18 nA) and X 70 to 100 mV down. MS was then
    off by less than a subthreshold swing, and the sense inverter's PMOS passed 133 nA at 125 C.
-   The re-arm became two 0.15/4 devices in series, and the sense inverter's pull-down became a
-   0.15/4 NMOS on NG, a copy of the mirror, so that X carries no NMOS gate at all. X now sits
-   6 mV under the rail at ff, 125 C.
+   The re-arm became a stack of four 0.15/0.5 devices, and the sense inverter's pull-down became
+   a 0.15/4 NMOS on NG, a copy of the mirror, so that X carries no NMOS gate at all. X now sits
+   5 mV under the rail at ff, 125 C.
 
 A shorter sense NMOS released RDY too early
    A first fix kept the sense NMOS on X and shortened it to 0.15/10, and with that X sat within
@@ -444,13 +444,36 @@ IOSC doubles from 85 to 125 C
 
    The error at 125 C after the 27 C trim stays at 90 to 103% (drift_125, in signoff/pending).
 
+Long resets tunnelled into standby
+   The first stacked re-arm and reset were two 0.15/4 and two 0.15/10 devices. Both are on
+   while EN is low, and their 4.2 um2 of gate tunnelled into VSS: standby_tt read 6.55 nA
+   against 5 nA, and 73 nA at ff_hot, 70 C, 1.26 V against 50 nA (CI run on commit fcc6881),
+   against 2.77 and 39.3 nA in release 2. Stacks of four 0.15/0.5 devices leak about as little
+   when off, on the 0.3 um2 of gate that each single device had. The X sense's sink on NG also
+   drew 11 nA from XB's pull-up at ff_hot while disabled, because NG still sits above VSS
+   then; an NMOS on EN now cuts it.
+
+Stacked resets stopped runs on a time step too small
+   The stacks' inner nodes sit between off devices in one mode or the other. In the standby
+   bench, whose rail ramps from zero in 10 us with EN low, three of the 20 runs on the extracted
+   core stopped on a time step too small near a third of the rail (ss_cold and sf at 0 C, CI run
+   on commit 4968a8f), and five enable runs and three restart runs needed the finer step
+   ceilings of their retries. The standby ramp is now written as points every 0.5 us, whose
+   breakpoints keep the steps short through it; all 21 runs then pass. A maximum step of 1 us
+   over the whole run passed too, at six times the run time.
+
+Ready delay shortened by the reset stacks
+   With the stack of four the ready reset lets go of D earlier on XB's fall than the long pair
+   did, so RDY rises 8.7 stage delays after IOSC is back at sf, 70 C, 1.14 V (enable_ready, CI
+   run on commit 77267f2), against 11.1 with the long pair (CI run on commit fcc6881) and 11.4 in
+   release 2, and against enable_ready's six.
+
 The deep dip does not stop the loop
-   A dip to 0.3 V for 2 ms leaves IOSC 147 mV below its live level at ss_cold and 94 mV at
-   ff_hot (extracted leaves), short of the 150 mV (about two decades of current) that the dip
-   bench counts as a stopped loop, so dip_deep_ready reads 0 us with no stopped loop to judge.
-   The start-up still re-arms: RDY falls as the rail returns and rises again before the first
-   edge, which comes 110 us (ff_hot) and 226 us (ss_cold) after the return, and the shortest
-   pulse over the next 20 cycles is 48% of the period. At ss_cold RDY rises
-   while IOSC is still more than 20 mV under its settled level (88 stage delays early by the
-   measure of the enable bench), because the loop climbs back slowly from the dip. Release 2's
-   ready path gave 83 stage delays early at the same point.
+   A dip to 0.3 V for 2 ms leaves IOSC 147 mV below its live level at ss_cold and 95 mV at
+   ff_hot (CI run on commit 77267f2), short of the 150 mV (about two decades of current) that
+   the dip bench counts as a stopped loop, so dip_deep_ready reads 0 us with no stopped loop to
+   judge. The start-up still re-arms: RDY falls as the rail returns and rises again before the
+   first edge, which comes 121 us (ff_hot) and 217 us (ss_cold) after the return, and the
+   shortest pulse over the next 20 cycles is 48% of the period. RDY rises 3 (ss_cold) and 19
+   (ff_hot) stage delays before IOSC is back within 20 mV, because the loop climbs back slowly
+   from the dip.
