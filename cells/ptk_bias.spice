@@ -208,10 +208,10 @@ xxi_n XB NG xs VSS sg13_lv_nmos w=0.15u l=4u
 xxi_e xs EN VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 
 * ready delay
-* Four PB units charge D into 216 fF, so RDY rises 11.5 to 24 ring stage delays after IOSC is
-* back (enable bench on the extracted core, every corner at 0 and 70 C and 1.14 and 1.26 V,
-* sign-off run on commit eca56b1). Both delays go as C / I, so the ratio moves only about two
-* to one over the corners. D restarts from VSS whenever X falls.
+* Four PB units charge D into 216 fF, so RDY rises 8.7 to 18.8 ring stage delays after IOSC is
+* back (enable bench on the extracted core, every corner at 0 and 70 C and 1.14 and 1.26 V, CI
+* run on commit 77267f2). Both delays go as C / I, so the ratio moves only about two to one
+* over the corners. D restarts from VSS whenever X falls.
 xmpd_1 D PB VDD VDD sg13_lv_pmos w=2u l=10u
 xmpd_2 D PB VDD VDD sg13_lv_pmos w=2u l=10u
 xmpd_3 D PB VDD VDD sg13_lv_pmos w=2u l=10u
