@@ -501,7 +501,7 @@ of our own take the worst supply as well (range bench, every corner's code from 
        1.26 V, at most 10% (target 5%)
      - ss_cold, sf, ff_hot
      - 8.64% (sf 6.48%, ff_hot 2.37%)
-     - ss_cold, 85 C, 1.14 V
+     - ss_cold, 85 C
    * - drift_125: error at 125 C, 1.2 V after the 27 C trim, at most 10%
      - ss_cold, ff_hot
      - 103.3% (ff_hot 88.6%), not met, in signoff/pending
