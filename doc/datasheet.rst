@@ -480,7 +480,8 @@ Frequency error against 32.768 kHz at the trimmed code (%):
 
 From -40 to 85 C the error stays within +7.8 and -3.5% at the corners' own supplies. The rows
 of our own take the worst supply as well (range bench, every corner's code from a search at
-27 C, 1.2 V):
+27 C, 1.2 V). drift_range's worst point is read from the range bench's log, which prints every
+point's frequency, in the CI run on commit f3d4765, whose three figures equal those below:
 
 .. list-table::
    :header-rows: 1
@@ -501,7 +502,7 @@ of our own take the worst supply as well (range bench, every corner's code from 
        1.26 V, at most 10% (target 5%)
      - ss_cold, sf, ff_hot
      - 8.64% (sf 6.48%, ff_hot 2.37%)
-     - ss_cold, 85 C
+     - ss_cold, 85 C, 1.26 V
    * - drift_125: error at 125 C, 1.2 V after the 27 C trim, at most 10%
      - ss_cold, ff_hot
      - 103.3% (ff_hot 88.6%), not met, in signoff/pending
