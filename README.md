@@ -92,7 +92,7 @@ binding corners:
 |---|---|---|---|
 | startup_cold: first edge after a 100 us ramp, -40 C, 1.14 V (ss_cold, tt) | at most 1000 us | 261 to 316 us | ss_cold |
 | startup_hot: the same at 125 C, 1.26 V (ff_hot, tt) | at most 1000 us | 139 to 154 us | tt |
-| drift_range: error after the 27 C trim over -40 to 85 C and 1.14 to 1.26 V (ss_cold, sf, ff_hot) | at most 10% | 8.64% (sf 6.48, ff_hot 2.37) | ss_cold, 85 C, 1.26 V |
+| drift_range: error after the 27 C trim over -40 to 85 C and 1.14 to 1.26 V (ss_cold, sf, ff_hot) | at most 10% | 8.64% (sf 6.48, ff_hot 2.37) | ss_cold, 85 C, 1.26 V (the range bench's log of the CI run on commit f3d4765, equal figures) |
 | drift_125: error at 125 C, 1.2 V after the 27 C trim (ss_cold, ff_hot) | at most 10% | 103.3% (ff_hot 88.6), not met, pending | ss_cold |
 | current_hot: supply at the trimmed code, 85 C, 1.26 V (ff_hot, code 11) | at most 600 nA | 483.6 nA | ff_hot |
 | dip_deep: first edge after 2 ms at 0.3 V (ss_cold, ff_hot) | at most 1000 us | 121 to 217 us | ss_cold |
